@@ -1,0 +1,1 @@
+"""Drytwin behavioural model and measurement code."""

@@ -1,0 +1,49 @@
+* drytwin_phase: shared clock buffer, sampling latches and comparator clocks
+
+.subckt drytwin_phase_inverter in out vdda vss wn=0.5u wp=1u
+xp out in vdda vdda sg13_lv_pmos w={wp} l=0.13u
+xn out in vss vss sg13_lv_nmos w={wn} l=0.13u
+.ends drytwin_phase_inverter
+
+* input a is the one next to the output, the faster input
+.subckt drytwin_phase_nand a b out vdda vss wn=1u wp=1u
+xpa out a vdda vdda sg13_lv_pmos w={wp} l=0.13u
+xpb out b vdda vdda sg13_lv_pmos w={wp} l=0.13u
+xna out a mid vss sg13_lv_nmos w={wn} l=0.13u
+xnb mid b vss vss sg13_lv_nmos w={wn} l=0.13u
+.ends drytwin_phase_nand
+
+* One channel's sampling latch and comparator clock. sample is set while win is
+* high and reset by the first clk_int edge while arm is high; it then stays low
+* whatever clk does, so only that one clk edge sets the sampling instant.
+.subckt drytwin_phase_channel clk_int win arm cen sample ckc vdda vss
+xwin win set_n vdda vss drytwin_phase_inverter
+xarm1 arm arm_n vdda vss drytwin_phase_inverter
+xarm2 arm_n arm_int vdda vss drytwin_phase_inverter
+xreset clk_int arm_int reset_n vdda vss drytwin_phase_nand wn=1u wp=1u
+xlatch_q set_n q_n q vdda vss drytwin_phase_nand wn=1u wp=1u
+xlatch_qn reset_n q q_n vdda vss drytwin_phase_nand wn=1u wp=1u
+
+* sample driver, sized for the booster's input inverter and 30 fF of route
+xdrive1 q q_buf vdda vss drytwin_phase_inverter wn=0.6u wp=1.2u
+xdrive2 q_buf sample vdda vss drytwin_phase_inverter wn=1.5u wp=3u
+cwire sample vss 30f
+
+* comparator clock
+xcen1 cen cen_n vdda vss drytwin_phase_inverter
+xcen2 cen_n cen_int vdda vss drytwin_phase_inverter
+xclock clk_int cen_int ckc_n vdda vss drytwin_phase_nand wn=1u wp=1u
+xclock_drive ckc_n ckc vdda vss drytwin_phase_inverter wn=1.5u wp=3u
+cwire_ckc ckc vss 30f
+.ends drytwin_phase_channel
+
+.subckt drytwin_phase clk run win_a arm_a win_b arm_b cen_a cen_b sample_a sample_b ckc_a ckc_b vdda vss
+* clock buffer, gated by run at its first stage so a clock left running costs nothing in sleep
+xgate clk run clk_n vdda vss drytwin_phase_nand wn=2u wp=2u
+xbuffer clk_n clk_int vdda vss drytwin_phase_inverter wn=2u wp=4u
+* both channel paths hang on one node; wire estimate for the mirrored route
+cwire clk_int vss 15f
+
+xchannel_a clk_int win_a arm_a cen_a sample_a ckc_a vdda vss drytwin_phase_channel
+xchannel_b clk_int win_b arm_b cen_b sample_b ckc_b vdda vss drytwin_phase_channel
+.ends drytwin_phase
