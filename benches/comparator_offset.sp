@@ -4,14 +4,14 @@ drytwin comparator offset by ramp search
 .param tstart={2*tcycle}
 .param steps=12
 .param centre=0
-.param span=40m
+.param span=120m
 
 vdda vdda 0 {vdd}
 
 * inputs
 * The differential input ramps through span in 12 clock cycles about centre.
-* Three passes narrow the span from 40 mV to 8 mV to 1.2 mV about the last
-* flip, so the final ramp moves 0.1 mV a cycle.
+* Four passes narrow the span from 120 mV to 24, 4.8 and 1.2 mV about the last
+* flip, so the search reaches 60 mV and the final ramp moves 0.1 mV a cycle.
 vinp srcp 0 pwl(0 {vcm+(centre-span/2)/2} {tstart} {vcm+(centre-span/2)/2}
 + {tstart+steps*tcycle} {vcm+(centre+span/2)/2})
 vinn srcn 0 pwl(0 {vcm-(centre-span/2)/2} {tstart} {vcm-(centre-span/2)/2}
@@ -49,10 +49,10 @@ cwn outn 0 5f
 
 .control
 save v(inp) v(inn) v(outp) v(outn)
-compose spans values 40e-3 8e-3 1.2e-3
+compose spans values 120e-3 24e-3 4.8e-3 1.2e-3
 let pass = 0
 let found = 1
-while pass lt 3
+while pass lt 4
   if pass gt 0
     let next = spans[pass]
     alterparam centre = $&centre

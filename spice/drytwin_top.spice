@@ -18,8 +18,14 @@ xdac_pb topp_b m1_b0 m1_b1 m1_b2 m1_b3 m1_b4 m1_b5 m1_b6 m1_b7 m1_b8
 xdac_nb topn_b m0_b0 m0_b1 m0_b2 m0_b3 m0_b4 m0_b5 m0_b6 m0_b7 m0_b8
 + m1_b0 m1_b1 m1_b2 m1_b3 m1_b4 m1_b5 m1_b6 m1_b7 m1_b8 vrefp_b vrefn_b vdda vss drytwin_dac
 
-* About 200 pF a channel of thin-oxide NMOS between the references, under the
-* DAC plates. L = 2 um keeps the channel's series resistance near 1 ohm in all.
-xdecap_a vrefp_a vrefn_a vrefn_a vss sg13_lv_nmos w=10u l=2u m=650
-xdecap_b vrefp_b vrefn_b vrefn_b vss sg13_lv_nmos w=10u l=2u m=650
+* About 200 pF a channel of thin-oxide NMOS (gate on vrefp), under the DAC plates.
+* L = 2 um keeps the channel's series resistance near 1 ohm in all.
+xdecap_a vrefn_a vrefp_a vrefn_a vss sg13_lv_nmos w=10u l=2u m=650
+xdecap_b vrefn_b vrefp_b vrefn_b vss sg13_lv_nmos w=10u l=2u m=650
+
+* A further 40 pF from vrefp to vss damps the common mode of the two reference
+* pins, which otherwise rings on the bonds near 1.6 GHz; vrefn follows through
+* the 200 pF above.
+xground_a vss vrefp_a vss vss sg13_lv_nmos w=10u l=2u m=160
+xground_b vss vrefp_b vss vss sg13_lv_nmos w=10u l=2u m=160
 .ends drytwin_top

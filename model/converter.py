@@ -1,0 +1,70 @@
+"""Figures of the converter bench from its capture."""
+
+import os
+
+import numpy as np
+
+from model.capture import check_interleaving, decode_codes, read_capture
+from model.spectrum import tone_metrics
+
+SKIPPED = 4
+RECORD = 128
+CYCLES = 59
+CLOCK_PERIOD = 6.25e-9
+LSB_PER_VOLT = 512 / 0.8
+
+
+def reference_errors(capture, nominal, channel, vdd):
+    """Largest error of each reference pin of a channel at that channel's decisions.
+
+    A decision is a rising clk edge while the channel's comparator clock is
+    enabled; the references are read one grid step later, when the comparator
+    is resolving.
+    """
+    time = capture["time"]
+    step = np.median(np.diff(time))
+    phase = np.mod(time + step / 2, CLOCK_PERIOD) - step / 2
+    edge_after = np.isclose(phase, step, atol=step / 4)
+    deciding = edge_after & (capture[f"cen_{channel}"] > vdd / 2)
+    if not np.any(deciding):
+        raise ValueError(f"no decision of channel {channel} in the capture")
+    errors = {}
+    for pin, level in (("vrefp", nominal["vrefp"]), ("vrefn", nominal["vrefn"])):
+        errors[pin] = float(np.max(np.abs(capture[f"{pin}_{channel}"][deciding] - level)))
+    span = capture[f"vrefp_{channel}"][deciding] - capture[f"vrefn_{channel}"][deciding]
+    errors["span"] = float(np.max(np.abs(span - (nominal["vrefp"] - nominal["vrefn"]))))
+    return errors
+
+
+def figures(capture, vdd, nominal):
+    codes = decode_codes(capture, vdd)
+    if len(codes) < SKIPPED + RECORD:
+        raise ValueError(f"only {len(codes)} codes, need {SKIPPED + RECORD}")
+    kept = codes[SKIPPED:SKIPPED + RECORD]
+    check_interleaving(kept)
+    values = np.array([code for _, code, _, _ in kept], dtype=float)
+    tone = tone_metrics(values, cycles=CYCLES)
+
+    result = {
+        "sndr_db": tone["sndr_db"],
+        "sfdr_db": tone["sfdr_db"],
+        "codes": len(kept),
+        "code_min": values.min(),
+        "code_max": values.max(),
+    }
+    worst_span = 0.0
+    for channel in "ab":
+        errors = reference_errors(capture, nominal, channel, vdd)
+        result[f"vrefp_error_{channel}_mv"] = errors["vrefp"] * 1e3
+        result[f"vrefn_error_{channel}_mv"] = errors["vrefn"] * 1e3
+        worst_span = max(worst_span, errors["span"])
+    result["reference_error_lsb"] = worst_span * LSB_PER_VOLT
+    return result
+
+
+def main(run_dir):
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    nominal = {"vrefp": float(os.environ["SIGNOFF_VREFP"]), "vrefn": float(os.environ["SIGNOFF_VREFN"])}
+    capture = read_capture(os.path.join(run_dir, "converter_capture.txt"))
+    for name, value in figures(capture, vdd, nominal).items():
+        print(f"{name} = {value:.6g}")

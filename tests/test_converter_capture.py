@@ -1,0 +1,117 @@
+import numpy as np
+import pytest
+
+from model.capture import check_interleaving, decode_codes, read_capture
+from model.converter import CLOCK_PERIOD, figures
+
+VDD = 1.2
+NOMINAL = {"vrefp": 1.0, "vrefn": 0.2}
+STEP = CLOCK_PERIOD / 8
+
+
+def synthetic_capture(codes, channels, bump=None):
+    """A capture as the converter bench writes it: one code every 50 ns."""
+    count = len(codes)
+    time = np.arange(int((count + 2) * 50e-9 / STEP)) * STEP
+    columns = {name: np.zeros_like(time) for name in
+               ["dout_valid", "dout_ch", "dout_pn", "cen_a", "cen_b"] + [f"dout{k}" for k in range(10)]}
+    for index, (code, channel) in enumerate(zip(codes, channels)):
+        start = int(round((index + 1) * 50e-9 / STEP))
+        held = slice(start, start + 8)
+        columns["dout_valid"][held] = VDD
+        columns["dout_ch"][held] = VDD * channel
+        for k in range(10):
+            columns[f"dout{k}"][held] = VDD * ((code >> k) & 1)
+    cycle = np.floor(time / CLOCK_PERIOD + 1e-9).astype(int) % 16
+    columns["cen_a"][(cycle >= 4) & (cycle <= 13)] = VDD
+    columns["cen_b"][((cycle + 8) % 16 >= 4) & ((cycle + 8) % 16 <= 13)] = VDD
+    for channel in "ab":
+        columns[f"vrefp_{channel}"] = np.full_like(time, 1.0)
+        columns[f"vrefn_{channel}"] = np.full_like(time, 0.2)
+    if bump is not None:
+        pin, index, volts = bump
+        columns[pin][index] += volts
+    columns["time"] = time
+    return columns
+
+
+def write(path, capture):
+    names = ["time"] + [name for name in capture if name != "time"]
+    table = np.column_stack([capture[name] for name in names])
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        np.savetxt(handle, table)
+
+
+def sine_codes(count=132, cycles=59):
+    n = np.arange(count) - 4
+    return list(np.round(511.5 + 500 * np.sin(2 * np.pi * cycles * n / 128 + 0.2)).astype(int))
+
+
+def test_codes_come_back_in_order(tmp_path):
+    codes = [3, 1020, 512, 0, 1023, 77]
+    write(tmp_path / "c.txt", synthetic_capture(codes, [0, 1, 0, 1, 0, 1]))
+    decoded = decode_codes(read_capture(tmp_path / "c.txt"), VDD)
+    assert [code for _, code, _, _ in decoded] == codes
+    assert [channel for _, _, channel, _ in decoded] == [0, 1, 0, 1, 0, 1]
+    check_interleaving(decoded)
+
+
+def test_full_record_gives_quantisation_limited_sndr(tmp_path):
+    codes = sine_codes()
+    write(tmp_path / "c.txt", synthetic_capture(codes, [k % 2 for k in range(len(codes))]))
+    result = figures(read_capture(tmp_path / "c.txt"), VDD, NOMINAL)
+    assert result["codes"] == 128
+    assert 60.0 < result["sndr_db"] < 64.0
+    assert result["reference_error_lsb"] == 0.0
+
+
+def test_reference_error_is_read_at_a_decision(tmp_path):
+    codes = sine_codes()
+    capture = synthetic_capture(codes, [k % 2 for k in range(len(codes))])
+    # one grid step after the rising edge of A's cycle 6, 2 mV low on vrefp_a
+    index = int(round((6 * CLOCK_PERIOD + STEP) / STEP))
+    capture["vrefp_a"][index] -= 2e-3
+    write(tmp_path / "c.txt", capture)
+    result = figures(read_capture(tmp_path / "c.txt"), VDD, NOMINAL)
+    assert result["vrefp_error_a_mv"] == pytest.approx(2.0, abs=1e-6)
+    assert result["vrefp_error_b_mv"] == pytest.approx(0.0, abs=1e-6)
+    assert result["reference_error_lsb"] == pytest.approx(2e-3 * 640, rel=1e-6)
+
+
+def test_reference_bump_outside_decisions_is_ignored(tmp_path):
+    codes = sine_codes()
+    capture = synthetic_capture(codes, [k % 2 for k in range(len(codes))])
+    index = int(round((2 * CLOCK_PERIOD + STEP) / STEP))
+    capture["vrefn_a"][index] += 5e-3
+    write(tmp_path / "c.txt", capture)
+    assert figures(read_capture(tmp_path / "c.txt"), VDD, NOMINAL)["vrefn_error_a_mv"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_repeated_channel_fails(tmp_path):
+    write(tmp_path / "c.txt", synthetic_capture([1, 2, 3], [0, 0, 1]))
+    with pytest.raises(ValueError):
+        check_interleaving(decode_codes(read_capture(tmp_path / "c.txt"), VDD))
+
+
+def test_short_record_fails(tmp_path):
+    write(tmp_path / "c.txt", synthetic_capture(sine_codes(40), [k % 2 for k in range(40)]))
+    with pytest.raises(ValueError):
+        figures(read_capture(tmp_path / "c.txt"), VDD, NOMINAL)
+
+
+def test_missing_and_garbled_captures_fail(tmp_path):
+    with pytest.raises(OSError):
+        read_capture(tmp_path / "absent.txt")
+    (tmp_path / "empty.txt").write_text("")
+    with pytest.raises(ValueError):
+        read_capture(tmp_path / "empty.txt")
+    (tmp_path / "ragged.txt").write_text("time dout_valid\n0 0\n1e-9\n")
+    with pytest.raises(ValueError):
+        read_capture(tmp_path / "ragged.txt")
+    (tmp_path / "text.txt").write_text("time dout_valid\n0 nan\n")
+    with pytest.raises(ValueError):
+        read_capture(tmp_path / "text.txt")
+    (tmp_path / "cols.txt").write_text("time dout_valid\n0 0\n1e-9 1.2\n")
+    with pytest.raises(ValueError):
+        decode_codes(read_capture(tmp_path / "cols.txt"), VDD)

@@ -1,0 +1,27 @@
+# Design notes
+
+Each entry is a failure met while building Drytwin, with its cause and the fix now in the design or the benches.
+
+## Reference decoupling wired as an off transistor
+The first top connected the decoupling NMOS as drain on vrefp and gate on vrefn, because the pins of sg13_lv_nmos are d g s b. The 13,000 um2 device then gave 5.5 pF of overlap capacitance instead of about 200 pF. The reference rang on its bond near 1.7 GHz through every conversion, which also made the converter bench four times slower, and the sleep bench read 32 uA of drain-source leakage at 85 C. The gate now sits on vrefp with source and drain on vrefn. An AC check of one 10 um by 2 um device gives 250 fF at 0.8 V of gate bias, as expected for the oxide.
+
+## Common-mode ringing of the reference pins
+With the differential decoupling in place, vrefp and vrefn still moved together on their two bonds, because nothing tied the pair to ground. The ring was about 1.6 GHz and 2 mV, and it forced small time steps everywhere. A further 40 pF from vrefp to vss (NMOS, gate on vrefp) damps it to about 0.4 mV at a lower frequency. The differential error that the DAC sees was not changed by it.
+
+## Operating point of the whole top fails at 27 C
+ngspice returns NaN at every node in the operating point of drytwin_top at 27 C, with gmin and source stepping failing, while the same netlist converges at -20 C and at 85 C, and the core and the DAC each converge alone. The top plates have no DC path while the sampling switches are off, and the latches are bistable. Neither `.nodeset` on the top plates nor an rshunt of 1e15 ohm cured it. Every bench of the whole top therefore starts with `uic` from all nodes at 0 V, which is a power-up, and only reads figures after reset and a few frames.
+
+## XSPICE devices cut the truncation tolerance
+Once a deck holds an XSPICE device (the d_cosim logic and its bridges), ngspice sets trtol to 1 for the whole circuit, which about doubled the number of time points of the converter bench. The converter and wake benches set the control variable `xtrtol` to 7, the ordinary analog default, before `run`.
+
+## d_cosim read the wrong output bits
+ngspice's Verilator shim tests each output bit with `(1 << i)`, a 32-bit shift, so bits 32 to 57 of the logic's 58-bit output vector read bits 0 to 25 and dout_valid never rose. The Makefile builds the cosimulation library with a copy of the shim that uses a 64-bit shift and stops if any 32-bit shift is left. It also checks that the library exists, because vlnggen exits 0 when its build fails.
+
+## Comparator hysteresis from its set-reset latch
+The first comparator drove a NAND set-reset latch straight from the StrongARM latch nodes. The NAND's input capacitance depends on the state it holds, so the two latch nodes were loaded unequally, and a +1 mV decision after a -10 mV one came out wrong (the trip point moved by 4.6 mV with no mismatch). Each latch node now drives an inverter, and the inverters drive a NOR latch, so both nodes see the same load. The tail was also halved to 2 um for more gain before regeneration. The offset with no mismatch is now below 0.01 mV.
+
+## Comparator offset above its aim
+With 2 um by 0.2 um latch devices the offset sigma was 3.27 mV over 30 samples, above the 3 mV aim. Latch devices of 3 um by 0.3 um give 3.01 mV, at 0.1 ns more decision time at the slow corner.
+
+## Comparator offset bench too slow
+One ramp from -20 mV to +20 mV at 0.1 mV a cycle took 57 s of CPU for each mismatch sample. The bench now runs three short ramps of 12 cycles in one run (spans of 40, 8 and 1.2 mV, each centred on the previous flip), chained with `alterparam` and `reset` so the mismatch draw is kept. A sample takes about 7.5 s.
