@@ -6,6 +6,10 @@ Drytwin converter bench: the whole converter and its logic at 20 MS/s
 .include $ROOT/spice/drytwin_top.spice
 .include $ROOT/benches/converter_harness.spice
 
+* ngspice's default tolerance, not the 1e-4 of the other benches, to fit the
+* record into CI: at 1e-4 it takes about two hours
+.option reltol=1e-3
+
 vcm cm 0 {vcm}
 vtone_p inp_src cm sin(0 0.35 9.21875meg)
 vtone_n inn_src cm sin(0 -0.35 9.21875meg)

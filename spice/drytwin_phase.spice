@@ -20,13 +20,16 @@ xnb mid b vss vss sg13_lv_nmos w={wn} l=0.13u
 xwin win set_n vdda vss drytwin_phase_inverter
 xarm1 arm arm_n vdda vss drytwin_phase_inverter
 xarm2 arm_n arm_int vdda vss drytwin_phase_inverter
-xreset clk_int arm_int reset_n vdda vss drytwin_phase_nand wn=1u wp=1u
-xlatch_q set_n q_n q vdda vss drytwin_phase_nand wn=1u wp=1u
-xlatch_qn reset_n q q_n vdda vss drytwin_phase_nand wn=1u wp=1u
+* The sampling edge runs through xreset, the latch and both drivers, which the
+* other channel does not share; they are three times the width that speed needs
+* so their mismatch stays a small part of the skew.
+xreset clk_int arm_int reset_n vdda vss drytwin_phase_nand wn=3u wp=3u
+xlatch_q set_n q_n q vdda vss drytwin_phase_nand wn=3u wp=3u
+xlatch_qn reset_n q q_n vdda vss drytwin_phase_nand wn=3u wp=3u
 
-* sample driver, sized for the booster's input inverter and 30 fF of route
-xdrive1 q q_buf vdda vss drytwin_phase_inverter wn=0.6u wp=1.2u
-xdrive2 q_buf sample vdda vss drytwin_phase_inverter wn=1.5u wp=3u
+* sample driver, for the booster's input inverter and 30 fF of route
+xdrive1 q q_buf vdda vss drytwin_phase_inverter wn=1.8u wp=3.6u
+xdrive2 q_buf sample vdda vss drytwin_phase_inverter wn=4.5u wp=9u
 cwire sample vss 30f
 
 * comparator clock
@@ -39,8 +42,8 @@ cwire_ckc ckc vss 30f
 
 .subckt drytwin_phase clk run win_a arm_a win_b arm_b cen_a cen_b sample_a sample_b ckc_a ckc_b vdda vss
 * clock buffer, gated by run at its first stage so a clock left running costs nothing in sleep
-xgate clk run clk_n vdda vss drytwin_phase_nand wn=2u wp=2u
-xbuffer clk_n clk_int vdda vss drytwin_phase_inverter wn=2u wp=4u
+xgate clk run clk_n vdda vss drytwin_phase_nand wn=4u wp=4u
+xbuffer clk_n clk_int vdda vss drytwin_phase_inverter wn=4u wp=8u
 * both channel paths hang on one node; wire estimate for the mirrored route
 cwire clk_int vss 15f
 
