@@ -1,0 +1,17 @@
+# Bench run times
+
+CPU time of one run of each bench, from the first timed runs on this project's 8-core machine (`signoff sim` at one corner unless stated). Several runs shared the machine with other simulations, so the times are upper bounds. The plan booked about 10 CPU minutes a corner for the converter bench, two records of 6.4 us for the track-and-hold bench and seconds to a minute for the others.
+
+| Bench | Runs in `signoff run` | CPU time of one run | Notes |
+|---|---|---|---|
+| comparator | 1 (slow) | 5 to 6 s | |
+| comparator_offset | 30 (typical, mismatch) | about 10 s | four ramp passes in one run |
+| comparator_noise | 3 | about 1 s | |
+| logic | 1 | 2 s | Icarus |
+| sleep | 3 (at 85 C) | TIME_SLEEP | 300 ns of the whole top |
+| skew | 60 (20 mismatch samples at each corner) | 5 min at typical, 7 min at slow | 590 ns of the whole top, reltol 1e-4 |
+| track_hold | 3 | TIME_TH | two records of 6.65 us of the whole top |
+| converter | 3 | TIME_CONV | 6.82 us of the whole top and the logic, reltol 1e-3 |
+| wake | 3 | TIME_WAKE | |
+
+The whole top has 654 MOS devices, and each Newton iteration costs about 8.5 ms in their model evaluation, so every bench of the top is bound by the number of time points. Two settings were needed to bring the converter bench near its budget: `xtrtol=7`, which undoes ngspice's cut of trtol to 1 when XSPICE devices are present (half the time points), and reltol 1e-3 in the converter and wake benches. Against reltol 1e-4, the sampled top-plate voltage of one side moved by 0.65 to 1.0 mV over one conversion (a stretch of 30 ns after 60 ns of the typical converter deck, run here by hand), mostly as one common offset. The converter bench is still about three times its booked time, and the skew bench's 60 runs are the largest share of CI.
