@@ -12,6 +12,6 @@ CPU time of one run of each bench, from the first timed runs on this project's 8
 | skew | 60 (20 mismatch samples at each corner) | 5 min at typical, 7 min at slow | 590 ns of the whole top, reltol 1e-4 |
 | track_hold | 3 | TIME_TH | two records of 6.65 us of the whole top |
 | converter | 3 | TIME_CONV | 6.82 us of the whole top and the logic, reltol 1e-3 |
-| wake | 3 | TIME_WAKE | |
+| wake | 3 | 22 to 25 min (1342 s typical, 1444 s slow, 1497 s fast) | two sleeps of about 2 us; about 1.3 CPU s a converting ns and 0.12 in sleep |
 
 The whole top has 654 MOS devices, and each Newton iteration costs about 8.5 ms in their model evaluation, so every bench of the top is bound by the number of time points. Two settings were needed to bring the converter bench near its budget: `xtrtol=7`, which undoes ngspice's cut of trtol to 1 when XSPICE devices are present (half the time points), and reltol 1e-3 in the converter and wake benches. Against reltol 1e-4, the sampled top-plate voltage of one side moved by 0.65 to 1.0 mV over one conversion (a stretch of 30 ns after 60 ns of the typical converter deck, run here by hand), mostly as one common offset. The converter bench is still about three times its booked time, and the skew bench's 60 runs are the largest share of CI.

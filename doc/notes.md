@@ -25,3 +25,18 @@ With 2 um by 0.2 um latch devices the offset sigma was 3.27 mV over 30 samples, 
 
 ## Comparator offset bench too slow
 One ramp from -20 mV to +20 mV at 0.1 mV a cycle took 57 s of CPU for each mismatch sample. The bench now runs three short ramps of 12 cycles in one run (spans of 40, 8 and 1.2 mV, each centred on the previous flip), chained with `alterparam` and `reset` so the mismatch draw is kept. A sample takes about 7.5 s.
+
+## First sample after power-up is wrong
+In the skew bench the first sample of each channel after the power-up held a value 0.14 V away from the later ones, as if the switch had closed 0.7 ns early, while every later sample agreed to within 0.2 mV. The boosters start from 0 V under `uic` and are only ready once a full hold phase has charged them. The bench now spends its first frame on warm-up and measures frames 2 to 5; the converter bench drops its first four codes for the same reason.
+
+## Skew close to its limit at the slow corner
+Three mismatch samples of the skew bench at the slow corner gave 2.3 to 7.6 ps against the 10 ps limit, with about 3 ps of sigma, so 20 samples were likely to miss. The straight and crossed pairs of one channel differed by less than 2.3 ps, which pointed at the parts of the sampling path that the channels do not share: the reset gate, the latch and the drivers of the phase drivers. These are now three times as wide (the clock buffer twice, to drive them), and the same three samples gave 2.5 to 4.9 ps.
+
+## Step ceilings made the benches of the top slow
+The first skew deck asked for a 50 ps print step, and the first track-and-hold deck for 0.2 ns over 13 us. ngspice takes the print step as the largest time step, so these decks ran 10,000 to 66,000 points whatever the circuit did. Both now give a step of 0.5 to 1 ns and leave the rest to the truncation-error control, which still takes small steps at every edge.
+
+## Converter bench far over its time budget
+The first converter run took 15 CPU minutes for its first 210 ns, so the 6.8 us record would have taken hours. The causes were the decoupling fault above, trtol cut to 1 by the XSPICE devices, and reltol 1e-4. With all three dealt with, the record still takes over 40 CPU minutes (doc/bench_times.md).
+
+## Converter bench stops at reltol 1e-3
+At reltol 1e-3 the converter bench stopped at 132 ns at typical with 'timestep too small', the kit's known trap, which reltol 1e-4 avoids. At 1e-4 the bench runs, but its 6.8 us record needs about two CPU hours, beyond what CI can give it. A trial of the first 300 ns with abstol 1e-10 and chgtol 1e-13 added to reltol 1e-3 passed the failing point in 2.5 CPU minutes. It has not been run in full, so the function and power rows stay open.
