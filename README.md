@@ -30,7 +30,7 @@ Every figure below is from the schematic (no block is drawn yet), simulated by `
 |---|---|---|---|---|
 | comparator_decision | at most 2 ns at 1 mV, slow | 1.06 ns | schematic, comparator bench, slow | met |
 | comparator_offset_sigma | at most 6 mV | 2.96 mV (30 samples, mean 0.18 mV) | schematic, comparator_offset bench, typical, seeds 1 to 30 | met |
-| sampling_skew | at most 10 ps | 14.97 ps (typical, sample 7) | schematic, skew bench, typical, 19 samples at reltol 1e-4 | unmet, pending |
+| sampling_skew | at most 10 ps | 15.44 ps (typical, sample 7) | schematic, skew bench, typical, samples 1 to 7 | unmet, pending |
 | track_hold_sfdr | at least 64 dB | TH_FIG | schematic, track_hold bench | TH_STATUS |
 | wake_first_code | at most 200 ns | 169.0 ns | schematic, wake bench, typical, slow and fast | met |
 | wake_code_error | at most 4 LSB | 0 LSB | schematic, wake bench, typical, slow and fast, no mismatch | met |
