@@ -24,14 +24,14 @@ Drytwin is a 10-bit, 20 MS/s analog-to-digital converter IP on IHP SG13G2 (sg13_
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet), simulated by `signoff sim` on the commit that carries this README, at the corners named. The corners are typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -20 C, worst-case passives) and fast (ff, 1.32 V, 85 C, best-case passives). Rows marked extracted in the specification are judged on the schematic until the core is drawn, and the model rows wait for the model. signoff/pending lists everything that is open.
+Every figure below is from the schematic (no block is drawn yet), from `signoff sim` runs of the committed benches at the corners named. The comparator, skew and sleep figures are from the netlists as committed; the wake runs were made before the phase drivers' sampling paths were widened (doc/notes.md). The corners are typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -20 C, worst-case passives) and fast (ff, 1.32 V, 85 C, best-case passives). Rows marked extracted in the specification are judged on the schematic until the core is drawn, and the model rows wait for the model. signoff/pending lists everything that is open.
 
 | Row | Limit | Figure | Source and run | Status |
 |---|---|---|---|---|
 | comparator_decision | at most 2 ns at 1 mV, slow | 1.06 ns | schematic, comparator bench, slow | met |
 | comparator_offset_sigma | at most 6 mV | 2.96 mV (30 samples, mean 0.18 mV) | schematic, comparator_offset bench, typical, seeds 1 to 30 | met |
 | sampling_skew | at most 10 ps | 15.44 ps (typical, sample 7) | schematic, skew bench, typical, samples 1 to 7 | unmet, pending |
-| track_hold_sfdr | at least 64 dB | TH_FIG | schematic, track_hold bench | TH_STATUS |
+| track_hold_sfdr | at least 64 dB | not measured | schematic, track_hold bench | pending (bench too slow, see below) |
 | wake_first_code | at most 200 ns | 169.0 ns | schematic, wake bench, typical, slow and fast | met |
 | wake_code_error | at most 4 LSB | 0 LSB | schematic, wake bench, typical, slow and fast, no mismatch | met |
 | power | at most 400 uW | not measured | transistors, converter bench, typical | pending (bench does not complete, see below) |
@@ -44,7 +44,7 @@ Every figure below is from the schematic (no block is drawn yet), simulated by `
 
 The codes carry a gain error common to both channels: a +0.3137 V input reads 725 at typical against an ideal 712 (wake bench). Most of it comes from the top-plate parasitics, which attenuate the DAC steps at the top plate to about 0.958 of their ideal size (a run of one DAC side, MSB step of 191.6 mV against 200 mV). It costs no SNDR at the 1.4 Vpp test level, which stays inside the reduced input range of about 1.5 Vpp.
 
-The whole converter with its logic does not yet give a signed figure. At ngspice's default tolerance the converter bench stops with 'timestep too small' at 132 ns at typical, and at reltol 1e-4 its 6.8 us record needs about two CPU hours, which CI cannot give it. The wake bench runs the same converter and logic at 1e-4 through two sleeps, and there both channels convert at every corner (first code 169 ns after the wake edge). doc/notes.md and doc/bench_times.md have the details.
+The whole converter with its logic does not yet give a signed figure, and neither does the track-and-hold bench. At ngspice's default tolerance the converter bench stops with 'timestep too small' at 132 ns at typical, and at reltol 1e-4 its 6.8 us record needs about two CPU hours, which CI cannot give it. The track-and-hold bench's two 6.65 us records take longer than its 30-minute limit at reltol 1e-4. The wake bench runs the same converter and logic at 1e-4 through two sleeps, and there both channels convert at every corner (first code 169 ns after the wake edge). doc/notes.md and doc/bench_times.md have the details.
 
 Most of the sleep current is drawn from the references (3.3 of 5.5 uA at typical, 12.7 of 14.2 uA at fast, both at 85 C), where the gate leakage of the decoupling and the leakage of the DAC drivers add up. They have not been measured apart yet.
 

@@ -39,4 +39,7 @@ The first skew deck asked for a 50 ps print step, and the first track-and-hold d
 The first converter run took 15 CPU minutes for its first 210 ns, so the 6.8 us record would have taken hours. The causes were the decoupling fault above, trtol cut to 1 by the XSPICE devices, and reltol 1e-4. With all three dealt with, the record still takes over 40 CPU minutes (doc/bench_times.md).
 
 ## Converter bench stops at reltol 1e-3
-At reltol 1e-3 the converter bench stopped at 132 ns at typical with 'timestep too small', the kit's known trap, which reltol 1e-4 avoids. At 1e-4 the bench runs, but its 6.8 us record needs about two CPU hours, beyond what CI can give it. A trial of the first 300 ns with abstol 1e-10 and chgtol 1e-13 added to reltol 1e-3 passed the failing point in 2.5 CPU minutes. It has not been run in full, so the function and power rows stay open.
+At reltol 1e-3 the converter bench stopped at 132 ns at typical with 'timestep too small', the kit's known trap, which reltol 1e-4 avoids. At 1e-4 the bench runs, but its 6.8 us record needs about two CPU hours, beyond what CI can give it. A trial of the first 300 ns with abstol 1e-10 and chgtol 1e-13 added to reltol 1e-3 (both looser than ngspice's defaults) passed the failing point, but the same setting stopped the track-and-hold bench at 28 ns, so it is no fix. The runs at the slow and fast corners at reltol 1e-3 were still running after 34 CPU minutes. The bench is left at reltol 1e-3 under signoff's 30-minute limit a run, and the function and power rows stay open until the bench is made faster.
+
+## Track-and-hold bench too slow at reltol 1e-4
+At reltol 1e-4 the first of the track-and-hold bench's two 6.65 us records was still running after 34 CPU minutes at every corner. With reltol 1e-3, abstol 1e-10 and chgtol 1e-13 it stopped at 28 ns with 'timestep too small' at node inp. The bench stays at 1e-4, so signoff's 30-minute limit ends it in CI, and track_hold_sfdr stays open until the bench is made faster.
