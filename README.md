@@ -31,7 +31,7 @@ Every figure below is from the schematic (no block is drawn yet), from `signoff 
 | comparator_decision | at most 2 ns at 1 mV, slow | 1.06 ns | schematic, comparator bench, slow | met |
 | comparator_offset_sigma | at most 6 mV | 2.96 mV (30 samples, mean 0.18 mV) | schematic, comparator_offset bench, typical, seeds 1 to 30 | met |
 | sampling_skew | at most 10 ps | 15.44 ps (typical, sample 7) | schematic, skew bench, typical, samples 1 to 7 | unmet, pending |
-| track_hold_sfdr | at least 64 dB | not measured | schematic, track_hold bench | pending (bench too slow, see below) |
+| track_hold_sfdr | at least 64 dB | not measured (one record, pn 0 at typical: 103.2 dB) | schematic, track_hold deck run standalone for that record | pending (bench too slow, see below) |
 | wake_first_code | at most 200 ns | 169.0 ns | schematic, wake bench, typical, slow and fast | met |
 | wake_code_error | at most 4 LSB | 0 LSB | schematic, wake bench, typical, slow and fast, no mismatch | met |
 | power | at most 400 uW | not measured | transistors, converter bench, typical | pending (bench does not complete, see below) |
@@ -44,7 +44,7 @@ Every figure below is from the schematic (no block is drawn yet), from `signoff 
 
 The codes carry a gain error common to both channels: a +0.3137 V input reads 725 at typical against an ideal 712 (wake bench). Most of it comes from the top-plate parasitics, which attenuate the DAC steps at the top plate to about 0.958 of their ideal size (a run of one DAC side, MSB step of 191.6 mV against 200 mV). It costs no SNDR at the 1.4 Vpp test level, which stays inside the reduced input range of about 1.5 Vpp.
 
-The whole converter with its logic does not yet give a signed figure, and neither does the track-and-hold bench. At ngspice's default tolerance the converter bench stops with 'timestep too small' at 132 ns at typical, and at reltol 1e-4 its 6.8 us record needs about two CPU hours, which CI cannot give it. The track-and-hold bench's two 6.65 us records take longer than its 30-minute limit at reltol 1e-4. The wake bench runs the same converter and logic at 1e-4 through two sleeps, and there both channels convert at every corner (first code 169 ns after the wake edge). doc/notes.md and doc/bench_times.md have the details.
+The whole converter with its logic does not yet give a signed figure, and neither does the track-and-hold bench. At ngspice's default tolerance the converter bench stops with 'timestep too small' at 132 ns at typical, and at reltol 1e-4 its 6.8 us record needs about two CPU hours, which CI cannot give it. The track-and-hold bench's two 6.65 us records take about 69 CPU minutes each at reltol 1e-4, beyond its 30-minute limit. The wake bench runs the same converter and logic at 1e-4 through two sleeps, and there both channels convert at every corner (first code 169 ns after the wake edge). doc/notes.md and doc/bench_times.md have the details.
 
 Most of the sleep current is drawn from the references (3.3 of 5.5 uA at typical, 12.7 of 14.2 uA at fast, both at 85 C), where the gate leakage of the decoupling and the leakage of the DAC drivers add up. They have not been measured apart yet.
 
@@ -52,7 +52,7 @@ Most of the sleep current is drawn from the references (3.3 of 5.5 uA at typical
 
 | Command | What it does |
 |---|---|
-| `make sim` | builds the logic for cosimulation, runs the converter bench at the typical corner and plots its spectrum into doc/spectrum_typical.png |
+| `make sim` | builds the logic for cosimulation, runs the converter bench at the typical corner and plots its spectrum into doc/spectrum_typical.png; it stops with the converter bench today (see Results), so no spectrum is committed yet |
 | `make test` | what CI runs: the Python tests, the logic's Icarus test, and `signoff run signoff/drytwin.toml` |
 | `make wake-mismatch` | the wake bench on fixed-seed mismatch samples; writes doc/wake_mismatch.md (not part of CI) |
 

@@ -15,3 +15,7 @@ CPU time of one run of each bench, from the first timed runs on this project's 8
 | wake | 3 | 22 to 25 min (1342 s typical, 1444 s slow, 1497 s fast) | two sleeps of about 2 us; about 1.3 CPU s a converting ns and 0.12 in sleep |
 
 The whole top has 654 MOS devices, and each Newton iteration costs about 8.5 ms in their model evaluation, so every bench of the top is bound by the number of time points. Two settings were tried to bring the converter bench near its budget: `xtrtol=7`, which undoes ngspice's cut of trtol to 1 when XSPICE devices are present (half the time points), and reltol 1e-3 in the converter and skew benches. The wake bench keeps 1e-4. Against reltol 1e-4, the sampled top-plate voltage of one side moved by 0.65 to 1.0 mV over one conversion (a stretch of 30 ns after 60 ns of the typical converter deck, run here by hand), mostly as one common offset. In the skew bench, 1e-3 moved the sampling instant of channel A against the clock edge from 176 ps to 122 ps and the nominal skew from 0.42 ps to 0.59 ps, while the skew that the row judges hardly moved: mismatch samples 1 and 2 at typical gave 3.61 and 2.38 ps at 1e-4, and 3.75 and 2.39 ps at 1e-3. The converter bench has no complete run yet, and the skew bench's 60 runs are the largest share of CI.
+
+## CI time
+
+With these benches a whole `signoff run` should take about an hour on 8 cores. The estimate comes from the times above, not from a finished run. The skew row's 60 runs come first, in about 20 minutes, and then the converter, wake and track-and-hold runs take up to 30 minutes each, where signoff's limit ends the converter and track-and-hold runs. One full run on a clean clone was started and stopped after its 20 typical skew samples, because at reltol 1e-4 the skew runs alone would have taken an hour. That is over the 30-minute aim.

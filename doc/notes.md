@@ -43,3 +43,12 @@ At reltol 1e-3 the converter bench stopped at 132 ns at typical with 'timestep t
 
 ## Track-and-hold bench too slow at reltol 1e-4
 At reltol 1e-4 the first of the track-and-hold bench's two 6.65 us records was still running after 34 CPU minutes at every corner. With reltol 1e-3, abstol 1e-10 and chgtol 1e-13 it stopped at 28 ns with 'timestep too small' at node inp. The bench stays at 1e-4, so signoff's 30-minute limit ends it in CI, and track_hold_sfdr stays open until the bench is made faster.
+
+## Sampler gate stage stalled at high input
+In the first sampler, z was pulled to the bottom plate through a device with its gate at vdda. That device turns off once the bottom plate rises above vdda less a threshold, and the gate stage then settled half-way: at 0.8 V of input the switch gate stopped at 1.33 V and the leg's on resistance was about 12.6 kohm. The switch-gate stages now start while the bottom plate is still at vss, the internal boosted gate g0 follows them by two inverters, and a NOR grounds the bottom plate only after g0 has fallen.
+
+## `reset` drops the save list
+In the track-and-hold deck, a `save` given before `alterparam` and `reset` was forgotten, and ngspice kept every node (3.3 GB after 20 minutes). The deck gives `save` again after each `reset`.
+
+## Sampler budgets not met yet
+These are the plan's budgets for drytwin_boot, not rows of the specification, and they are open. The on resistance of the selected pair changes by 29% over the 0.2 to 1.0 V input range at typical (40 to 52 ohm), 47% at slow and 17% at fast, against 10%, because the switches' bulk sits at vss. The two legs mirror each other, so the mostly second-order error cancels differentially. With the stand-in load of 2.3 pF on each top plate and an inverter chain making sample, the sampler gives an SFDR of 96.0 to 105.8 dB over the three corners and both pn values. One record of the real track-and-hold bench (pn 0, typical, a standalone run of the deck) gave 103.2 dB. During track, the deselected gate stage holds 2.18 V (input plus vdda at the fast corner) across its pass device, and every bootstrapped switch holds that much from gate to bulk, against the plan's rule of no more than vdda across any two terminals. A stacked pass device with its midpoint held near vdda would remove the first.
