@@ -6,7 +6,7 @@ CPU time of one run of each bench, from the first timed runs on this project's 8
 |---|---|---|---|
 | comparator | 1 (slow) | 5 to 6 s | |
 | comparator_offset | 30 (typical, mismatch) | about 10 s | four ramp passes in one run |
-| comparator_noise | 3 | about 1 s | |
+| comparator_noise | none (no row uses it; `signoff sim` runs it) | about 1 s | an estimate from .noise, 228 uV at typical |
 | logic | 1 | 2 s | Icarus |
 | sleep | 3 (at 85 C) | about 1.2 min | 300 ns of the whole top |
 | skew | 60 (20 mismatch samples at each corner) | about 2.5 min at reltol 1e-3; 5 min at typical and 7 to 8 min at slow at 1e-4 | 590 ns of the whole top |
