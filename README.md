@@ -24,7 +24,7 @@ Drytwin is a 10-bit, 20 MS/s analog-to-digital converter IP on IHP SG13G2 (sg13_
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet), from `signoff sim` runs of the committed benches at the corners named. The comparator, skew and sleep figures are from the netlists as committed; the wake runs were made before the phase drivers' sampling paths were widened (doc/notes.md). The corners are typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -20 C, worst-case passives) and fast (ff, 1.32 V, 85 C, best-case passives). Rows marked extracted in the specification are judged on the schematic until the core is drawn, and the model rows wait for the model. signoff/pending lists everything that is open.
+Every figure below is from the schematic (no block is drawn yet), from `signoff sim` runs of the committed benches at the corners named. The comparator, skew, sleep and wake figures are from the netlists as committed. The corners are typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -20 C, worst-case passives) and fast (ff, 1.32 V, 85 C, best-case passives). Rows marked extracted in the specification are judged on the schematic until the core is drawn, and the model rows wait for the model. signoff/pending lists everything that is open.
 
 | Row | Limit | Figure | Source and run | Status |
 |---|---|---|---|---|
