@@ -36,19 +36,24 @@ def reference_errors(capture, nominal, channel, vdd):
     return errors
 
 
-def figures(capture, vdd, nominal):
+def record(capture, vdd):
+    """The 128 interleaved codes after the first four, as floats."""
     codes = decode_codes(capture, vdd)
     if len(codes) < SKIPPED + RECORD:
         raise ValueError(f"only {len(codes)} codes, need {SKIPPED + RECORD}")
     kept = codes[SKIPPED:SKIPPED + RECORD]
     check_interleaving(kept)
-    values = np.array([code for _, code, _, _ in kept], dtype=float)
+    return np.array([code for _, code, _, _ in kept], dtype=float)
+
+
+def figures(capture, vdd, nominal):
+    values = record(capture, vdd)
     tone = tone_metrics(values, cycles=CYCLES)
 
     result = {
         "sndr_db": tone["sndr_db"],
         "sfdr_db": tone["sfdr_db"],
-        "codes": len(kept),
+        "codes": values.size,
         "code_min": values.min(),
         "code_max": values.max(),
     }

@@ -5,8 +5,8 @@ import sys
 
 import numpy as np
 
-from model.capture import decode_codes, read_capture
-from model.converter import CYCLES, RECORD, SKIPPED
+from model.capture import read_capture
+from model.converter import CYCLES, RECORD, record
 from model.spectrum import tone_metrics
 
 
@@ -16,10 +16,7 @@ def spectrum(run_dir, output, vdd=1.2):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    codes = decode_codes(read_capture(os.path.join(run_dir, "converter_capture.txt")), vdd)
-    values = np.array([code for _, code, _, _ in codes[SKIPPED:SKIPPED + RECORD]], dtype=float)
-    if values.size != RECORD:
-        raise ValueError(f"need {RECORD} codes, found {values.size}")
+    values = record(read_capture(os.path.join(run_dir, "converter_capture.txt")), vdd)
     figures = tone_metrics(values, cycles=CYCLES)
     power = np.abs(np.fft.rfft(values - values.mean())) ** 2
     power_db = 10 * np.log10(np.maximum(power / power.max(), 1e-12))
