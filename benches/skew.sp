@@ -6,10 +6,6 @@ Drytwin skew bench: effective sampling instants of both channels for every pn pa
 .include $ROOT/spice/drytwin_core.spice
 .include $ROOT/spice/drytwin_top.spice
 
-* ngspice's default tolerance, not the 1e-4 of the other benches: the row takes
-* 60 runs of the whole top, which at 1e-4 cost 8 CPU minutes each
-.option reltol=1e-3
-
 .param slope=0.25e9
 
 * supplies and references, each reference pin through its bond

@@ -1,5 +1,7 @@
 """Reading the benches' captures and decoding the logic's output codes."""
 
+import re
+
 import numpy as np
 
 CODE_BITS = [f"dout{k}" for k in range(10)]
@@ -61,3 +63,11 @@ def check_interleaving(codes):
     spacing = np.diff([time for time, _, _, _ in codes])
     if spacing.size and np.max(np.abs(spacing - 50e-9)) > 1e-9:
         raise ValueError("codes are not 50 ns apart")
+
+
+def read_figure(log_text, name):
+    """The last value that a run log prints as 'name = value'."""
+    found = re.findall(rf"(?m)^\s*{name}\s*=\s*(\S+)", log_text)
+    if not found:
+        raise ValueError(f"the run log prints no {name}")
+    return float(found[-1])

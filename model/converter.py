@@ -4,12 +4,10 @@ import os
 
 import numpy as np
 
-from model.capture import check_interleaving, decode_codes, read_capture
+from model.capture import check_interleaving, decode_codes, read_capture, read_figure
 from model.spectrum import tone_metrics
 
 SKIPPED = 4
-RECORD = 128
-CYCLES = 59
 CLOCK_PERIOD = 6.25e-9
 LSB_PER_VOLT = 512 / 0.8
 
@@ -36,19 +34,19 @@ def reference_errors(capture, nominal, channel, vdd):
     return errors
 
 
-def record(capture, vdd):
-    """The 128 interleaved codes after the first four, as floats."""
+def record(capture, vdd, count):
+    """The count interleaved codes after the first four, as floats."""
     codes = decode_codes(capture, vdd)
-    if len(codes) < SKIPPED + RECORD:
-        raise ValueError(f"only {len(codes)} codes, need {SKIPPED + RECORD}")
-    kept = codes[SKIPPED:SKIPPED + RECORD]
+    if len(codes) < SKIPPED + count:
+        raise ValueError(f"only {len(codes)} codes, need {SKIPPED + count}")
+    kept = codes[SKIPPED:SKIPPED + count]
     check_interleaving(kept)
     return np.array([code for _, code, _, _ in kept], dtype=float)
 
 
-def figures(capture, vdd, nominal):
-    values = record(capture, vdd)
-    tone = tone_metrics(values, cycles=CYCLES)
+def figures(capture, vdd, nominal, count, cycles):
+    values = record(capture, vdd, count)
+    tone = tone_metrics(values, cycles=cycles)
 
     result = {
         "sndr_db": tone["sndr_db"],
@@ -67,9 +65,21 @@ def figures(capture, vdd, nominal):
     return result
 
 
+def record_shape(run_dir):
+    """Codes kept and tone cycles in them, as the deck printed them."""
+    with open(os.path.join(run_dir, "run.log")) as log:
+        text = log.read()
+    count = read_figure(text, "record_codes")
+    cycles = read_figure(text, "tone_cycles")
+    if count != int(count) or cycles != int(cycles) or not 0 < cycles < count / 2:
+        raise ValueError(f"no coherent record of {count:g} codes and {cycles:g} cycles")
+    return int(count), int(cycles)
+
+
 def main(run_dir):
     vdd = float(os.environ["SIGNOFF_VDD"])
     nominal = {"vrefp": float(os.environ["SIGNOFF_VREFP"]), "vrefn": float(os.environ["SIGNOFF_VREFN"])}
+    count, cycles = record_shape(run_dir)
     capture = read_capture(os.path.join(run_dir, "converter_capture.txt"))
-    for name, value in figures(capture, vdd, nominal).items():
+    for name, value in figures(capture, vdd, nominal, count, cycles).items():
         print(f"{name} = {value:.6g}")

@@ -1,10 +1,10 @@
 """Held samples of the track_hold bench and their SFDR."""
 
 import os
-import re
 
 import numpy as np
 
+from model.capture import read_figure
 from model.spectrum import tone_metrics, worst
 
 CYCLES = 59
@@ -42,13 +42,6 @@ def read_record(path):
     if data.shape[1] < 2:
         raise ValueError(f"{path} has no value column")
     return data[:, 0], data[:, 1]
-
-
-def read_figure(log_text, name):
-    found = re.findall(rf"(?m)^\s*{name}\s*=\s*(\S+)", log_text)
-    if not found:
-        raise ValueError(f"the run log prints no {name}")
-    return float(found[-1])
 
 
 def main(run_dir):

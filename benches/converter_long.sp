@@ -1,0 +1,42 @@
+Drytwin long converter record: the whole converter and its logic, 128 codes at 20 MS/s
+* A coherent 1.4 Vpp tone, 59 cycles in 128 codes (9.21875 MHz). The first four
+* codes after reset are dropped, then 128 are kept. Power is the mean over 64
+* frames of the kept window, of every supply and reference source, each
+* counted as |V I|.
+.include $ROOT/spice/drytwin_core.spice
+.include $ROOT/spice/drytwin_top.spice
+.include $ROOT/benches/converter_harness.spice
+
+vcm cm 0 {vcm}
+vtone_p inp_src cm sin(0 0.35 9.21875meg)
+vtone_n inn_src cm sin(0 -0.35 9.21875meg)
+
+vrst rst_n 0 pwl(0 0 20n 0 20.1n {vdd})
+vsleep sleep 0 0
+
+.tran 0.78125n 6.82u uic
+.control
+* ngspice cuts trtol to 1 once XSPICE devices are present; keep the analog default
+set xtrtol=7
+save vdda vrp_a vrn_a vrp_b vrn_b vdda#branch vrefp_a_src#branch vrefn_a_src#branch vrefp_b_src#branch vrefn_b_src#branch
++ vrefp_a vrefn_a vrefp_b vrefn_b dout_valid dout_ch dout_pn dout0 dout1 dout2 dout3 dout4
++ dout5 dout6 dout7 dout8 dout9 cen_a cen_b
+run
+
+let supply_power = abs(v(vdda) * i(vdda)) + abs(v(vrp_a) * i(vrefp_a_src)) + abs(v(vrn_a) * i(vrefn_a_src))
++ + abs(v(vrp_b) * i(vrefp_b_src)) + abs(v(vrn_b) * i(vrefn_b_src))
+meas tran mean_power avg supply_power from=0.34u to=6.74u
+let power_uw = mean_power * 1e6
+echo "power_uw = $&power_uw"
+echo "record_codes = 128"
+echo "tone_cycles = 59"
+
+* Codes and reference levels on the 0.78125 ns grid, which holds every rising
+* clk edge, for the post script.
+linearize dout_valid dout_ch dout_pn dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 cen_a cen_b vrefp_a vrefn_a vrefp_b vrefn_b
+set wr_singlescale
+set wr_vecnames
+wrdata converter_capture.txt dout_valid dout_ch dout_pn dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 cen_a cen_b vrefp_a vrefn_a vrefp_b vrefn_b
+quit
+.endc
+.end
