@@ -151,3 +151,148 @@ Second review
        value (track_hold bench) and the reference error at each decision
        (converter bench, which prints it) from block runs at the same corner.
      - not built yet (pending row ``model``, which states the rule)
+
+Review of the first circuits
+----------------------------
+
+The first landing was read as a whole: every netlist, the benches, the open
+items and the notes, with the first 400 ns of the converter bench at typical
+run under sixteen sets of integration settings, and ``.ci/run`` repeated on a
+clean clone with an empty HOME.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 13
+     - The converter bench never finished a record. Its own reltol 1e-3
+       overrode the project's 1e-4, and at 1e-3 Newton went to NaN at 131.9 ns
+       while a comparator resolved. At 1e-4 the 128-code record needed two to
+       three CPU hours, so function_typical, function_corners and power had
+       no figure.
+     - serious
+     - Each DAC half is one cap_cmim strip with the area and perimeter of its
+       plates, the vrefp halves of bits 0 to 6 lose their two inverters, one
+       set of integration settings (reltol 1e-4, trap, chgtol 1e-13) serves
+       every bench and no deck overrides it, and CI takes a 64-code record.
+       The 128-code record is ``make converter-long``.
+     - converter bench in CI (function_typical, function_corners, power);
+       ``make settings-check`` against reltol 1e-4 and gear on separate
+       plates, recorded in ``doc/settings_check.md``
+   * - 14
+     - CI was near its hard limit. ``signoff run`` on a clean clone took
+       6220 s on a shared machine, and the wake runs passed their 45-minute
+       limit. A 2-core machine would take four times as long.
+     - serious
+     - A CPU budget for each bench's run, about 430 CPU minutes in all, met
+       through the same three changes as finding 13.
+     - the time that ``.ci/run`` prints; ``doc/bench_times.md``
+   * - 15
+     - Sampling skew missed its row. In the clean-clone run 6 of 60 samples
+       were over 10 ps, the worst 22.3 ps at slow (sample 7). The sampling
+       edge crosses nine stages that the two channels do not share.
+     - serious
+     - At most two channel-own stages from the shared clock to the switch-gate
+       discharge, with the channel's selection as a series enable and the
+       booster's release on the same node.
+     - skew bench (sampling_skew, 20 samples at each corner). The edge-path
+       rework is not built yet; the row is open in ``signoff/pending``.
+   * - 16
+     - The sampler's deselected gate stage holds 2.18 V from drain to source
+       on a 1.2 V device at the fast corner.
+     - serious
+     - Gate-source, gate-drain and drain-source at most vdda + 0.1 V at any
+       time; gate to bulk higher only while the channel is inverted.
+     - a bench that prints each sampler device's largest terminal voltage
+       over a conversion at the fast corner. Not built yet.
+   * - 17
+     - The code's full scale is 1.53 Vpp, not 1.6 Vpp. A +0.3137 V input
+       reads 725 against 712, because the top plate's 97 fF attenuates the
+       DAC to 0.958.
+     - moderate
+     - Aim at a top-plate parasitic under 2% of C_T, and state the gain error
+       that is left.
+     - wake bench codes; the datasheet, which is not written yet
+   * - 18
+     - The track-and-hold row had no figure. Two 6.65 us records of the
+       whole top cost 69 CPU minutes each and were ended by the run limit.
+     - moderate
+     - One record of 32 held samples with pn alternating, so each pn value
+       has 16 samples that are coherent on their own, under the project's
+       integration settings.
+     - track_hold bench (track_hold_sfdr)
+   * - 19
+     - Sleep current is over the stretch row: 5.5 uA at typical and 14.2 uA
+       at fast (85 C), mostly gate leakage of about 32,000 um2 of thin-oxide
+       decoupling.
+     - moderate
+     - A stretch row. Less thin-oxide area, or decoupling that sleeps, once
+       the binding rows stand.
+     - sleep bench (sleep_current, stretch)
+   * - 20
+     - ``make wake-mismatch`` existed, but no record of it was committed.
+     - moderate
+     - Run it on fixed-seed samples with both pn orders and commit the
+       record.
+     - ``doc/wake_mismatch.md``
+
+The revised plan was read once more against the measured notes:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 21
+     - The first run budgets could not hold. 64 codes are 3.6 us of the top,
+       49 to 85 CPU minutes at the safest fast setting, and 16 DC codes a
+       channel in the model bench cost 24 to 43 minutes a run, with 18 runs
+       counting its fault.
+     - serious
+     - Converter at most 35 CPU minutes a corner after the changes of
+       finding 13, and the model bench at most 4 DC codes a channel and
+       6 minutes, about 430 CPU minutes in all.
+     - ``doc/bench_times.md``, booked from the CI run. The model bench is
+       not built yet.
+   * - 22
+     - No constant-Vgs switch can meet a rule of vdda across every pair of
+       terminals, because its gate sits at the input plus vdda while its bulk
+       is at vss.
+     - serious
+     - Gate to bulk may exceed vdda + 0.1 V only while the channel is
+       inverted; every other pair stays within it.
+     - the overstress bench of finding 16. Not built yet.
+   * - 23
+     - A short discharge path would fight the booster. The pass device keeps
+       the 0.94 pF boost capacitor on the switch gate until an enable about
+       eight stages later, for a time that depends on the input.
+     - serious
+     - The release and the discharge are driven from the same two-stage node.
+     - skew bench, with the edge-path rework of finding 15. Not built yet.
+   * - 24
+     - A merged DAC half of equal area is 8% light. The perimeter term is
+       0.04 fF per um, 8.5% of a plate, so a square of 256 plates gives
+       510.8 fF against 554.9 fF, and a model of those weights has 6 missing
+       codes and 54.4 dB.
+     - serious
+     - The strip's w and l match both the area and the perimeter of its
+       plates.
+     - ``tests/test_dac_plates.py``, an AC run of every half against its
+       separate plates at each capacitor corner
+   * - 25
+     - A 64-code record scatters SNDR by 0.78 dB rms with the tone's phase,
+       so a 55.1 dB converter passes 56 dB on 18% of phases.
+     - moderate
+     - The function rows show that the whole converter works. The precise
+       figures come from the model and from recorded long records.
+     - ``make converter-long`` (``doc/converter_long.md``). The model is not
+       built yet.
