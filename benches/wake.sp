@@ -1,10 +1,10 @@
 Drytwin wake bench: first codes after wake against the last codes before sleep
 * DC input of +0.3137 V differential (ideally code 712). Each channel converts
-* two frames after reset and two after the first wake, and sleeps for 2 us
-* before each wake. The LFSR makes A lead at the first wake and B at the
-* second, and each channel reuses pn 1 at the first wake and pn 0 at the
-* second. The run ends once both channels have sent their first code after the
-* second wake.
+* two frames after reset and two after the first wake, and the logic sleeps
+* (run low) for about 160 ns before each wake. The LFSR makes A lead at the
+* first wake and B at the second, and each channel reuses pn 1 at the first
+* wake and pn 0 at the second. The run ends once both channels have sent their
+* first code after the second wake.
 .include $ROOT/spice/drytwin_core.spice
 .include $ROOT/spice/drytwin_top.spice
 .include $ROOT/benches/converter_harness.spice
@@ -20,16 +20,19 @@ vrst rst_n 0 pwl(0 0 20n 0 20.1n {vdd})
 * before the lead's third frame would start.
 * Each wake edge lies 0.4 ns after a falling clk edge, the synchroniser's
 * slowest phase.
-vsleep sleep 0 pwl(0 0 201n 0 201.1n {vdd} 2303.6n {vdd} 2303.7n 0
-+ 2489n 0 2489.1n {vdd} 4603.6n {vdd} 4603.7n 0)
+* The sleeps are short because nothing in the logic counts through sleep (the
+* LFSR holds), so only run falling before the wake edge matters. The post
+* script checks that it did.
+vsleep sleep 0 pwl(0 0 201n 0 201.1n {vdd} 453.6n {vdd} 453.7n 0
++ 639n 0 639.1n {vdd} 891.1n {vdd} 891.2n 0)
 
 * uic, because ngspice finds no operating point for the whole top. The step
 * limit of half a clock period lets the sleep stretches go fast.
-.tran 0.390625n 4.79u 0 3.125n uic
+.tran 0.390625n 1.0775u 0 3.125n uic
 .control
 * ngspice cuts trtol to 1 once XSPICE devices are present; keep the analog default
 set xtrtol=7
-save sleep dout_valid dout_ch dout_pn dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9
+save sleep run dout_valid dout_ch dout_pn dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9
 run
 
 * wake edges at the pin
@@ -42,10 +45,10 @@ echo "wake1_ns = $&wake1_ns"
 echo "wake2_ns = $&wake2_ns"
 
 * capture on the 0.390625 ns grid for the post script
-linearize sleep dout_valid dout_ch dout_pn dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9
+linearize sleep run dout_valid dout_ch dout_pn dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9
 set wr_singlescale
 set wr_vecnames
-wrdata wake_capture.txt sleep dout_valid dout_ch dout_pn dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9
+wrdata wake_capture.txt sleep run dout_valid dout_ch dout_pn dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9
 quit
 .endc
 .end

@@ -37,6 +37,29 @@ def check_edges(capture, wakes, vdd):
             raise ValueError(f"sleep does not fall at wake {number}")
 
 
+def sleep_lengths(capture, wakes, vdd):
+    """How long run had been low at each wake edge.
+
+    A wake only counts if the logic really slept: run must have fallen after
+    the previous wake and still be low at the edge.
+    """
+    if "run" not in capture:
+        raise ValueError("capture has no column run")
+    time = capture["time"]
+    high = capture["run"] > vdd / 2
+    falls = np.flatnonzero(high[:-1] & ~high[1:]) + 1
+    lengths = []
+    previous = -np.inf
+    for number, wake in enumerate(wakes, 1):
+        edge = int(np.searchsorted(time, wake))
+        fall = falls[(falls <= edge) & (time[falls] > previous)]
+        if not fall.size or high[fall[-1]:edge + 1].any():
+            raise ValueError(f"the logic does not sleep before wake {number}")
+        lengths.append(wake - time[fall[-1]])
+        previous = wake
+    return lengths
+
+
 def rising_times(capture, codes, vdd):
     """Time of each code's dout_valid pulse: its first grid point above vdd/2.
 
@@ -53,19 +76,13 @@ def rising_times(capture, codes, vdd):
     return times
 
 
-def figures(capture, wakes, vdd):
-    check_edges(capture, wakes, vdd)
+def wake_table(capture, wakes, vdd):
+    """Each channel's last code before sleep and first code after each wake."""
     codes = decode_codes(capture, vdd)
     starts = rising_times(capture, codes, vdd)
-
-    delays = []
-    errors = []
-    matches = []
-    leads = {channel: 0 for channel in CHANNELS}
-    reused = {0: 0, 1: 0}
+    rows = []
     bounds = list(wakes[1:]) + [np.inf]
     for number, (wake, following) in enumerate(zip(wakes, bounds), 1):
-        firsts = {}
         for index, channel in enumerate(CHANNELS):
             before = [k for k, code in enumerate(codes) if code[2] == index and starts[k] < wake]
             after = [k for k, code in enumerate(codes) if code[2] == index and wake < starts[k] < following]
@@ -74,23 +91,47 @@ def figures(capture, wakes, vdd):
             if not after:
                 raise ValueError(f"wake {number}: channel {channel.upper()} has no code after wake")
             last, first = codes[before[-1]], codes[after[0]]
-            firsts[channel] = starts[after[0]]
-            delays.append(starts[after[0]] - wake)
-            errors.append(abs(first[1] - last[1]))
-            matches.append(first[3] == last[3])
-            reused[last[3]] += 1
-        leads[min(CHANNELS, key=firsts.get)] += 1
+            rows.append({
+                "wake": number,
+                "channel": channel,
+                "code_before": last[1],
+                "pn_before": last[3],
+                "code_after": first[1],
+                "pn_after": first[3],
+                "error_lsb": first[1] - last[1],
+                "delay_ns": (starts[after[0]] - wake) * 1e9,
+            })
+    return rows
 
-    return {
-        "first_code_ns": max(delays) * 1e9,
-        "code_error_lsb": max(errors),
-        "pn_match": int(all(matches)),
+
+def figures(capture, wakes, vdd):
+    check_edges(capture, wakes, vdd)
+    asleep = sleep_lengths(capture, wakes, vdd)
+    rows = wake_table(capture, wakes, vdd)
+
+    leads = {channel: 0 for channel in CHANNELS}
+    for number in range(1, len(wakes) + 1):
+        delays = {row["channel"]: row["delay_ns"] for row in rows if row["wake"] == number}
+        leads[min(CHANNELS, key=delays.get)] += 1
+
+    result = {
+        "first_code_ns": max(row["delay_ns"] for row in rows),
+        "code_error_lsb": max(abs(row["error_lsb"]) for row in rows),
+        "pn_match": int(all(row["pn_after"] == row["pn_before"] for row in rows)),
         "wakes": len(wakes),
         "leads_a": leads["a"],
         "leads_b": leads["b"],
-        "reused_pn0": reused[0],
-        "reused_pn1": reused[1],
+        "reused_pn0": sum(row["pn_before"] == 0 for row in rows),
+        "reused_pn1": sum(row["pn_before"] == 1 for row in rows),
+        "asleep_ns": min(asleep) * 1e9,
     }
+
+    # Each wake and channel, for the mismatch record
+    for row in rows:
+        prefix = f"wake{row['wake']}_{row['channel']}_"
+        for name in ["code_before", "pn_before", "code_after", "pn_after", "error_lsb", "delay_ns"]:
+            result[prefix + name] = row[name]
+    return result
 
 
 def main(run_dir):

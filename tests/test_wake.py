@@ -7,18 +7,27 @@ from model.capture import read_capture
 VDD = 1.2
 STEP = 0.390625e-9
 PULSE = 16
+RESET = 64
+SETTLE = 256
+RESTART = 32
 
 
-def synthetic_run(folder, codes, sleeps, end):
+def synthetic_run(folder, codes, sleeps, end, settle=SETTLE, restart=RESTART, skip=()):
     """A capture and log as the wake bench writes them.
 
-    codes holds (rise time, code, channel, pn); sleeps holds (request, wake) pairs.
+    codes holds (rise time, code, channel, pn); sleeps holds (request, wake)
+    pairs. run falls settle grid steps after each request (never, if None) and
+    rises again restart steps after the wake. Columns named in skip are left out.
     """
     time = np.arange(int(round(end / STEP))) * STEP
     columns = {name: np.zeros_like(time) for name in
-               ["sleep", "dout_valid", "dout_ch", "dout_pn"] + [f"dout{k}" for k in range(10)]}
+               ["sleep", "run", "dout_valid", "dout_ch", "dout_pn"] + [f"dout{k}" for k in range(10)]}
+    columns["run"][RESET:] = VDD
     for request, edge in sleeps:
-        columns["sleep"][(time >= request) & (time < edge)] = VDD
+        start, stop = int(round(request / STEP)), int(round(edge / STEP))
+        columns["sleep"][start:stop] = VDD
+        if settle is not None:
+            columns["run"][start + settle:stop + restart] = 0
     for rise, code, channel, pn in codes:
         start = int(round(rise / STEP))
         held = slice(start, start + PULSE)
@@ -27,7 +36,7 @@ def synthetic_run(folder, codes, sleeps, end):
         columns["dout_pn"][held] = VDD * pn
         for k in range(10):
             columns[f"dout{k}"][held] = VDD * ((code >> k) & 1)
-    names = ["time"] + list(columns)
+    names = ["time"] + [name for name in columns if name not in skip]
     with open(folder / "wake_capture.txt", "w") as handle:
         handle.write(" ".join(names) + "\n")
         np.savetxt(handle, np.column_stack([time] + [columns[name] for name in names[1:]]))
@@ -61,14 +70,23 @@ def before_sleep(a=700, b=705, pn=(0, 1)):
 
 
 def test_known_answer(tmp_path, monkeypatch, capsys):
-    edge = 2048 * STEP
-    codes = before_sleep() + burst(edge, lead=1, first=708, follow=700, pn=(0, 1), lead_delay=300 * STEP)
-    synthetic_run(tmp_path, codes, [(200e-9, edge)], edge + 300e-9)
+    request, edge = 512 * STEP, 2048 * STEP
+    codes = before_sleep(pn=(1, 1)) + burst(edge, lead=1, first=708, follow=698, pn=(1, 1), lead_delay=300 * STEP)
+    synthetic_run(tmp_path, codes, [(request, edge)], edge + 300e-9)
     result = figures(tmp_path, monkeypatch, capsys)
     assert result["code_error_lsb"] == 3
     assert result["first_code_ns"] == pytest.approx(300 * STEP * 1e9 + 50, abs=1e-6)
     assert result["pn_match"] == 1
     assert (result["wakes"], result["leads_a"], result["leads_b"]) == (1, 0, 1)
+    assert (result["reused_pn0"], result["reused_pn1"]) == (0, 2)
+    assert result["asleep_ns"] == pytest.approx((2048 - 512 - SETTLE) * STEP * 1e9, abs=1e-6)
+
+    # each channel on its own, signed as after less before
+    assert [result[f"wake1_a_{name}"] for name in ["code_before", "pn_before", "code_after", "pn_after"]] == [700, 1, 698, 1]
+    assert [result[f"wake1_b_{name}"] for name in ["code_before", "pn_before", "code_after", "pn_after"]] == [705, 1, 708, 1]
+    assert (result["wake1_a_error_lsb"], result["wake1_b_error_lsb"]) == (-2, 3)
+    assert result["wake1_a_delay_ns"] == pytest.approx(300 * STEP * 1e9 + 50, abs=1e-6)
+    assert result["wake1_b_delay_ns"] == pytest.approx(300 * STEP * 1e9, abs=1e-6)
 
 
 @pytest.mark.parametrize("worst_first", [True, False])
@@ -146,4 +164,57 @@ def test_wake_edge_must_match_sleep_pin(tmp_path, monkeypatch):
     (tmp_path / "run.log").write_text(f"wake1_ns = {edge * 1e9 - 100:.6g}\n")
     monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
     with pytest.raises(ValueError, match="sleep does not fall"):
+        wake.main(str(tmp_path))
+
+
+@pytest.mark.parametrize("short_first", [True, False])
+def test_shortest_sleep_wins(tmp_path, monkeypatch, capsys, short_first):
+    one = 2048 * STEP
+    second_request = one + 1024 * STEP
+    first_length = 2048 - 512 - SETTLE
+    second_length = 400 if short_first else 2000
+    two = second_request + (SETTLE + second_length) * STEP
+    codes = before_sleep(pn=(0, 0))
+    codes += burst(one, lead=0, first=700, follow=705, pn=(0, 0))
+    codes += [(one + 300e-9, 700, 0, 0), (one + 350e-9, 705, 1, 0)]
+    codes += burst(two, lead=1, first=701, follow=704, pn=(0, 0))
+    synthetic_run(tmp_path, codes, [(512 * STEP, one), (second_request, two)], two + 300e-9)
+    result = figures(tmp_path, monkeypatch, capsys)
+    assert result["asleep_ns"] == pytest.approx(min(first_length, second_length) * STEP * 1e9, abs=1e-6)
+    assert (result["wakes"], result["reused_pn0"], result["reused_pn1"]) == (2, 4, 0)
+
+
+def test_logic_that_never_sleeps_fails(tmp_path, monkeypatch):
+    edge = 2048 * STEP
+    codes = before_sleep() + burst(edge, lead=0, first=700, follow=705)
+    synthetic_run(tmp_path, codes, [(512 * STEP, edge)], edge + 300e-9, settle=None)
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    with pytest.raises(ValueError, match="does not sleep before wake 1"):
+        wake.main(str(tmp_path))
+
+
+def test_sleep_after_the_wake_edge_fails(tmp_path, monkeypatch):
+    edge = 2048 * STEP
+    codes = before_sleep() + burst(edge, lead=0, first=700, follow=705)
+    synthetic_run(tmp_path, codes, [(512 * STEP, edge)], edge + 300e-9, settle=2048 - 512 + 8)
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    with pytest.raises(ValueError, match="does not sleep before wake 1"):
+        wake.main(str(tmp_path))
+
+
+def test_logic_awake_at_the_wake_edge_fails(tmp_path, monkeypatch):
+    edge = 2048 * STEP
+    codes = before_sleep() + burst(edge, lead=0, first=700, follow=705)
+    synthetic_run(tmp_path, codes, [(512 * STEP, edge)], edge + 300e-9, restart=-100)
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    with pytest.raises(ValueError, match="does not sleep before wake 1"):
+        wake.main(str(tmp_path))
+
+
+def test_missing_run_column(tmp_path, monkeypatch):
+    edge = 2048 * STEP
+    codes = before_sleep() + burst(edge, lead=0, first=700, follow=705)
+    synthetic_run(tmp_path, codes, [(512 * STEP, edge)], edge + 300e-9, skip=("run",))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    with pytest.raises(ValueError, match="no column run"):
         wake.main(str(tmp_path))
