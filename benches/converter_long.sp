@@ -19,7 +19,7 @@ vsleep sleep 0 0
 * ngspice cuts trtol to 1 once XSPICE devices are present; keep the analog default
 set xtrtol=7
 save vdda vrp_a vrn_a vrp_b vrn_b vdda#branch vrefp_a_src#branch vrefn_a_src#branch vrefp_b_src#branch vrefn_b_src#branch
-+ vrefp_a vrefn_a vrefp_b vrefn_b dout_valid dout_ch dout_pn dout0 dout1 dout2 dout3 dout4
++ xtop.refp_a xtop.refn_a xtop.refp_b xtop.refn_b dout_valid dout_ch dout_pn dout0 dout1 dout2 dout3 dout4
 + dout5 dout6 dout7 dout8 dout9 cen_a cen_b
 run
 
@@ -31,12 +31,16 @@ echo "power_uw = $&power_uw"
 echo "record_codes = 128"
 echo "tone_cycles = 59"
 
-* Codes and reference levels on the 0.78125 ns grid, which holds every rising
-* clk edge, for the post script.
-linearize dout_valid dout_ch dout_pn dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 cen_a cen_b vrefp_a vrefn_a vrefp_b vrefn_b
+* Codes and the references at the DAC on the 0.78125 ns grid, which holds every
+* rising clk edge, for the post script.
+let refp_a = v(xtop.refp_a)
+let refn_a = v(xtop.refn_a)
+let refp_b = v(xtop.refp_b)
+let refn_b = v(xtop.refn_b)
+linearize dout_valid dout_ch dout_pn dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 cen_a cen_b refp_a refn_a refp_b refn_b
 set wr_singlescale
 set wr_vecnames
-wrdata converter_capture.txt dout_valid dout_ch dout_pn dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 cen_a cen_b vrefp_a vrefn_a vrefp_b vrefn_b
+wrdata converter_capture.txt dout_valid dout_ch dout_pn dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 cen_a cen_b refp_a refn_a refp_b refn_b
 quit
 .endc
 .end

@@ -13,7 +13,7 @@ LSB_PER_VOLT = 512 / 0.8
 
 
 def reference_errors(capture, nominal, channel, vdd):
-    """Largest error of each reference pin of a channel at that channel's decisions.
+    """Largest error of each reference of a channel at the DAC, at that channel's decisions.
 
     A decision is a rising clk edge while the channel's comparator clock is
     enabled; the references are read one grid step later, when the comparator
@@ -28,8 +28,8 @@ def reference_errors(capture, nominal, channel, vdd):
         raise ValueError(f"no decision of channel {channel} in the capture")
     errors = {}
     for pin, level in (("vrefp", nominal["vrefp"]), ("vrefn", nominal["vrefn"])):
-        errors[pin] = float(np.max(np.abs(capture[f"{pin}_{channel}"][deciding] - level)))
-    span = capture[f"vrefp_{channel}"][deciding] - capture[f"vrefn_{channel}"][deciding]
+        errors[pin] = float(np.max(np.abs(capture[f"{pin[1:]}_{channel}"][deciding] - level)))
+    span = capture[f"refp_{channel}"][deciding] - capture[f"refn_{channel}"][deciding]
     errors["span"] = float(np.max(np.abs(span - (nominal["vrefp"] - nominal["vrefn"]))))
     return errors
 

@@ -26,8 +26,8 @@ def synthetic_capture(codes, channels, bump=None):
     columns["cen_a"][(cycle >= 4) & (cycle <= 13)] = VDD
     columns["cen_b"][((cycle + 8) % 16 >= 4) & ((cycle + 8) % 16 <= 13)] = VDD
     for channel in "ab":
-        columns[f"vrefp_{channel}"] = np.full_like(time, 1.0)
-        columns[f"vrefn_{channel}"] = np.full_like(time, 0.2)
+        columns[f"refp_{channel}"] = np.full_like(time, 1.0)
+        columns[f"refn_{channel}"] = np.full_like(time, 0.2)
     if bump is not None:
         pin, index, volts = bump
         columns[pin][index] += volts

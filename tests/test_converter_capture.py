@@ -30,7 +30,7 @@ def test_reference_error_is_read_at_a_decision(tmp_path):
     capture = synthetic_capture(codes, [k % 2 for k in range(len(codes))])
     # one grid step after the rising edge of A's cycle 6, 2 mV low on vrefp_a
     index = int(round((6 * CLOCK_PERIOD + STEP) / STEP))
-    capture["vrefp_a"][index] -= 2e-3
+    capture["refp_a"][index] -= 2e-3
     write(tmp_path / "c.txt", capture)
     result = figures(read_capture(tmp_path / "c.txt"), VDD, NOMINAL, 64, 29)
     assert result["vrefp_error_a_mv"] == pytest.approx(2.0, abs=1e-6)
@@ -42,7 +42,7 @@ def test_reference_bump_outside_decisions_is_ignored(tmp_path):
     codes = sine_codes()
     capture = synthetic_capture(codes, [k % 2 for k in range(len(codes))])
     index = int(round((2 * CLOCK_PERIOD + STEP) / STEP))
-    capture["vrefn_a"][index] += 5e-3
+    capture["refn_a"][index] += 5e-3
     write(tmp_path / "c.txt", capture)
     assert figures(read_capture(tmp_path / "c.txt"), VDD, NOMINAL, 64, 29)["vrefn_error_a_mv"] == pytest.approx(0.0, abs=1e-6)
 
