@@ -1,21 +1,18 @@
-* track_hold: channel A held samples of a 9.21875 MHz tone, pn held 0 then 1
+Drytwin track-and-hold bench: held samples of channel A with pn alternating from frame to frame
 .include $ROOT/spice/drytwin_core.spice
 .include $ROOT/spice/drytwin_top.spice
 
-.param pnsel=0
-
-* Frames are 100 ns and start 2 ns after time zero (rising clk edge of cycle 0).
-* Three frames settle, then 64 are recorded. Sample k of the record is taken
-* at the rising clk edge of cycle 4, 327 + 100 k ns.
-* Each run starts with uic because ngspice finds no operating point for the
-* whole top (gmin and source stepping both fail); the settling frames cover
-* the start from zero.
+* The clock starts at 2 ns and channel A samples at the rising clk edge of
+* cycle 4, at 77 + 100 k ns for the 32 samples of the record.
+* ngspice finds no operating point for the whole top, so the run starts with
+* uic and the boosters start from 0 V. They charge only while A holds, from
+* the latch reset at 2 ns to A's first track at 48.875 ns.
 vdda vdda 0 {vdd}
 vss vss 0 0
 
-* input tone, 1.4 Vpp differential, 59 cycles in 64 samples at 10 MS/s
-vtonep tonep 0 sin({vcm} 0.35 9.21875meg 0 0 0)
-vtonen tonen 0 sin({vcm} -0.35 9.21875meg 0 0 0)
+* input tone, 1.4 Vpp differential, 29 cycles in 32 samples at 10 MS/s
+vtonep tonep 0 sin({vcm} 0.35 9.0625meg 0 0 0)
+vtonen tonen 0 sin({vcm} -0.35 9.0625meg 0 0 0)
 rsourcep tonep inp 50
 rsourcen tonen inn 50
 * pad estimates
@@ -26,13 +23,24 @@ cpadn inn 0 1p
 vclk clk_source 0 pulse(0 {vdd} 2n 100p 100p 3.025n 6.25n)
 rclk clk_source clk 50
 
-* channel A: win_a from the falling edge of cycle 15 to that of cycle 1,
-* arm_a from the falling edge of cycle 3 to that of cycle 4
-vwin_a win_a_source 0 pulse(0 {vdd} 98.825n 100p 100p 12.4n 100n)
+* Channel A: win_a from the falling edge of cycle 15 to that of cycle 1, arm_a
+* from the falling edge of cycle 3 to that of cycle 4. Their edges start with
+* the clk fall, so they add no time steps of their own.
+vwin_a win_a_source 0 pulse(0 {vdd} 48.875n 100p 100p 12.4n 100n)
 rwin_a win_a_source win_a 100
-varm_a arm_a_source 0 pulse(0 {vdd} 23.825n 100p 100p 6.15n 100n)
+varm_a arm_a_source arm_a_reset pulse(0 {vdd} 73.875n 100p 100p 6.15n 100n)
 rarm_a arm_a_source arm_a 100
-vpn_a pn_a_source 0 pwl(0 {pnsel*vdd} 1 {pnsel*vdd})
+
+* The sampling latch powers up in either state. arm_a is also high until the
+* first clk fall, so that the first rising edge resets it: a sampler left
+* tracking from power-up never charges its boosters, and its first sample was
+* 0.24 V off.
+varm_a_reset arm_a_reset 0 pwl(0 {vdd} 5.125n {vdd} 5.225n 0)
+
+* pn_a alternates from sample to sample, starting at 0. It changes with the
+* falling clk edge of cycle 8, in the middle of the hold, so it has settled
+* long before the next track and is never near a sampling edge.
+vpn_a pn_a_source 0 pulse(0 {vdd} 105.125n 100p 100p 99.9n 200n)
 rpn_a pn_a_source pn_a 100
 
 * Channel B stays idle: arm_b high and win_b low keep sample_b low
@@ -109,18 +117,24 @@ xtop inp inn clk run win_a arm_a win_b arm_b cen_a cen_b pn_a pn_b
 + m0_b0 m0_b1 m0_b2 m0_b3 m0_b4 m0_b5 m0_b6 m0_b7 m0_b8
 + dec_a dec_b vrefp_a vrefn_a vrefp_b vrefn_b vdda vss drytwin_top
 
+* the last sample is read 12 ns after its edge at 3177 ns
+.tran 1n 3.19u uic
 .control
-* reset drops the save list, so it is given again for each run
-foreach pn 0 1
-  alterparam pnsel = $pn
-  reset
-  save v(xtop.topp_a) v(xtop.topn_a)
-  tran 1n 6.65u uic
-  let held = v(xtop.topp_a) - v(xtop.topn_a)
-  wrdata held_pn{$pn}.txt held
-end
+save xtop.topp_a xtop.topn_a pn_a vdda
+run
 
-echo "first_edge_ns = 327"
+let held = v(xtop.topp_a) - v(xtop.topn_a)
+let pn_level = v(pn_a) / v(vdda)
+set wr_singlescale
+set wr_vecnames
+wrdata held.txt held pn_level
+
+let points = length(time)
+echo "time_points = $&points"
+echo "first_edge_ns = 77"
 echo "frame_ns = 100"
+echo "record_samples = 32"
+echo "tone_cycles = 29"
 quit
 .endc
+.end

@@ -36,13 +36,13 @@ Three mismatch samples of the skew bench at the slow corner gave 2.3 to 7.6 ps a
 The first skew deck asked for a 50 ps print step, and the first track-and-hold deck for 0.2 ns over 13 us. ngspice takes the print step as the largest time step, so these decks ran 10,000 to 66,000 points whatever the circuit did. Both now give a step of 0.5 to 1 ns and leave the rest to the truncation-error control, which still takes small steps at every edge.
 
 ## Converter bench far over its time budget
-The first converter run took 15 CPU minutes for its first 210 ns, so the 6.8 us record would have taken hours. The causes were the decoupling fault above, trtol cut to 1 by the XSPICE devices, and reltol 1e-4. With all three dealt with, the record still takes over 40 CPU minutes (doc/bench_times.md).
+The first converter run took 15 CPU minutes for its first 210 ns, so the 6.8 us record would have taken hours. The causes were the decoupling fault above, trtol cut to 1 by the XSPICE devices, and reltol 1e-4. With all three dealt with, the record still took over 40 CPU minutes. Three changes brought the 64-code record into CI. Each DAC half is now one cap_cmim strip, and the vrefp halves of bits 0 to 6 are driven by their reference driver alone, which takes the top from 656 to 544 MOS devices. Every bench now runs at reltol 1e-4 with trap and chgtol 1e-13, which `make settings-check` compares with gear on separate plates. The record is 64 codes, and the 128-code one is `make converter-long`.
 
-## Converter bench stops at reltol 1e-3
-At reltol 1e-3 the converter bench stopped at 132 ns at typical with 'timestep too small', the kit's known trap, which reltol 1e-4 avoids. At 1e-4 the bench runs, but its 6.8 us record needs about two CPU hours, beyond what CI can give it. A trial of the first 300 ns with abstol 1e-10 and chgtol 1e-13 added to reltol 1e-3 (both looser than ngspice's defaults) passed the failing point, but the same setting stopped the track-and-hold bench at 28 ns, so it is no fix. The runs at the slow and fast corners at reltol 1e-3 were still running after 34 CPU minutes. The bench is left at reltol 1e-3 under signoff's 30-minute limit a run, and the function and power rows stay open until the bench is made faster.
+## Converter bench stopped at reltol 1e-3
+At reltol 1e-3 the converter bench stopped at 132 ns at typical with 'timestep too small', the kit's known trap, which reltol 1e-4 avoids. At 1e-4 the bench runs, but its 6.8 us record needs about two CPU hours, beyond what CI can give it. A trial of the first 300 ns with abstol 1e-10 and chgtol 1e-13 added to reltol 1e-3 (both looser than ngspice's defaults) passed the failing point, but the same setting stopped the track-and-hold bench at 28 ns, so it is no fix. The runs at the slow and fast corners at reltol 1e-3 were still running after 34 CPU minutes. The bench no longer has an option line of its own, and it runs at the project's settings.
 
 ## Track-and-hold bench too slow at reltol 1e-4
-At reltol 1e-4 the first of the track-and-hold bench's two 6.65 us records was still running after 34 CPU minutes at every corner. With reltol 1e-3, abstol 1e-10 and chgtol 1e-13 it stopped at 28 ns with 'timestep too small' at node inp. The bench stays at 1e-4, so signoff's 30-minute limit ends it in CI, and track_hold_sfdr stays open until the bench is made faster.
+At reltol 1e-4 the first of the track-and-hold bench's two 6.65 us records was still running after 34 CPU minutes at every corner. With reltol 1e-3, abstol 1e-10 and chgtol 1e-13 it stopped at 28 ns with 'timestep too small' at node inp. The bench now takes one record of 32 frames with pn alternating, at the project's settings.
 
 ## Sampler gate stage stalled at high input
 In the first sampler, z was pulled to the bottom plate through a device with its gate at vdda. That device turns off once the bottom plate rises above vdda less a threshold, and the gate stage then settled half-way: at 0.8 V of input the switch gate stopped at 1.33 V and the leg's on resistance was about 12.6 kohm. The switch-gate stages now start while the bottom plate is still at vss, the internal boosted gate g0 follows them by two inverters, and a NOR grounds the bottom plate only after g0 has fallen.
@@ -52,3 +52,15 @@ In the track-and-hold deck, a `save` given before `alterparam` and `reset` was f
 
 ## Sampler budgets not met yet
 These are the plan's budgets for drytwin_boot, not rows of the specification, and they are open. The on resistance of the selected pair changes by 29% over the 0.2 to 1.0 V input range at typical (40 to 52 ohm), 47% at slow and 17% at fast, against 10%, because the switches' bulk sits at vss. The two legs mirror each other, so the mostly second-order error cancels differentially. With the stand-in load of 2.3 pF on each top plate and an inverter chain making sample, the sampler gives an SFDR of 96.0 to 105.8 dB over the three corners and both pn values. One record of the real track-and-hold bench (pn 0, typical, a standalone run of the deck) gave 103.2 dB. During track, the deselected gate stage holds 2.18 V (input plus vdda at the fast corner) across its pass device, and every bootstrapped switch holds that much from gate to bulk, against the plan's rule of no more than vdda across any two terminals. A stacked pass device with its midpoint held near vdda would remove the first.
+
+## Bond ringing set the time step of every bench of the top
+The converter bench took 36 CPU minutes at typical even after the DAC and the settings were changed. Its steps stayed near 80 ps between clock edges, because each reference pin's 1 nH bond and the 200 pF of decoupling rang near 360 MHz with a decay time of about 4 ns, and every DAC move started the ring again. Replacing the bonds by 1 pH in a copy of the run cut the time points by 41%. Each reference pin now has about 4 ohm of rsil in series inside the top, so the loop is overdamped and the decoupling recharges with a time constant near 1.8 ns. In a 300 ns window the time points fell by 31% and the Newton iterations by 24%. The skew bench went from 164 to 101 CPU seconds, and its nominal skew from 1.1 to 0.08 ps, so most of what the first cut read as a few ps of nominal skew was the ringing.
+
+## Settings reference ended by the bench's own limit
+The first run of `make settings-check` lost its reference, because gear on separate plates takes about three times as long as the converter bench and signoff's 50-minute limit for that bench ended it. The copy of the configuration that the reference runs in now sets `patience = 6`.
+
+## Wake bench over its time budget
+With one cap_cmim a DAC half and the project's settings, the wake bench still took 726 CPU seconds at typical, and about 280 s of that went on two 2 us sleeps where only clock edges make time points. Nothing in the logic counts through sleep, so the sleeps now end about 160 ns after run falls, at the same synchroniser phase, and the post script checks that run was low at each wake edge. The bench then took 433 to 455 CPU seconds a corner. Note that a sleep this short cannot show the boost capacitors drooping through leakage over a long sleep.
+
+## Post script changed under a running bench
+A timed wake run failed in its post step with "capture has no column run". signoff runs the post script from the working tree when ngspice ends, and the script had been changed to read run while the old deck was still running. A deck and its post script have to change together, with no run of that bench in between.
