@@ -64,3 +64,9 @@ With one cap_cmim a DAC half and the project's settings, the wake bench still to
 
 ## Post script changed under a running bench
 A timed wake run failed in its post step with "capture has no column run". signoff runs the post script from the working tree when ngspice ends, and the script had been changed to read run while the old deck was still running. A deck and its post script have to change together, with no run of that bench in between.
+
+## Track-and-hold record over its time budget
+The first single-record deck took 929 CPU seconds at typical, because each 100 ns frame cost about 880 time points, about 18 of them at each of the frame's 32 clock edges, where ngspice cuts the step at the source's breakpoints and then grows it again. The two extra warm-up samples were dropped, the logic inputs' edges now start with the clk fall so that they share its breakpoints, and the power-up before the first track is 47 ns. The run then took 27,364 points and 775 CPU seconds (before the damping resistors went in).
+
+## Sampling latch powered up set
+With the first track moved to 48.875 ns, the first held sample of the track-and-hold bench was 0.24 V off and pn 0 read 27.1 dB. The sampling latch had powered up set, so channel A tracked from time zero and its boosters, which charge only during hold, never charged. arm_a is now also high until the first clk fall, so the first rising edge resets the latch. The first sample then agrees with a sine fit to the others within 31 to 54 uV over the corners.
