@@ -26,22 +26,30 @@ def reference_errors(capture, nominal, channel, vdd):
     deciding = edge_after & (capture[f"cen_{channel}"] > vdd / 2)
     if not np.any(deciding):
         raise ValueError(f"no decision of channel {channel} in the capture")
-    errors = {}
-    for pin, level in (("vrefp", nominal["vrefp"]), ("vrefn", nominal["vrefn"])):
-        errors[pin] = float(np.max(np.abs(capture[f"{pin[1:]}_{channel}"][deciding] - level)))
-    span = capture[f"refp_{channel}"][deciding] - capture[f"refn_{channel}"][deciding]
+    positive = capture[f"refp_{channel}"][deciding]
+    negative = capture[f"refn_{channel}"][deciding]
+    errors = {
+        "vrefp": float(np.max(np.abs(positive - nominal["vrefp"]))),
+        "vrefn": float(np.max(np.abs(negative - nominal["vrefn"]))),
+    }
+    span = positive - negative
     errors["span"] = float(np.max(np.abs(span - (nominal["vrefp"] - nominal["vrefn"]))))
     return errors
 
 
-def record(capture, vdd, count):
-    """The count interleaved codes after the first four, as floats."""
+def kept_codes(capture, vdd, count):
+    """The count interleaved codes after the first four, as (time, code, channel, pn)."""
     codes = decode_codes(capture, vdd)
     if len(codes) < SKIPPED + count:
         raise ValueError(f"only {len(codes)} codes, need {SKIPPED + count}")
     kept = codes[SKIPPED:SKIPPED + count]
     check_interleaving(kept)
-    return np.array([code for _, code, _, _ in kept], dtype=float)
+    return kept
+
+
+def record(capture, vdd, count):
+    """The count interleaved codes after the first four, as floats."""
+    return np.array([code for _, code, _, _ in kept_codes(capture, vdd, count)], dtype=float)
 
 
 def figures(capture, vdd, nominal, count, cycles):

@@ -8,25 +8,21 @@ import sys
 
 import numpy as np
 
-from model.capture import check_interleaving, decode_codes, read_capture, read_figure
-from model.converter import SKIPPED, record_shape
+from model.capture import read_capture, read_figure
+from model.converter import kept_codes, record_shape
 from model.spectrum import tone_metrics
 
 
-def kept_codes(run_dir, vdd):
+def run_codes(run_dir, vdd):
     """(count, cycles, codes) of a converter run, codes as (time, code, channel, pn)."""
     count, cycles = record_shape(run_dir)
-    codes = decode_codes(read_capture(os.path.join(run_dir, "converter_capture.txt")), vdd)
-    if len(codes) < SKIPPED + count:
-        raise ValueError(f"{run_dir}: only {len(codes)} codes, need {SKIPPED + count}")
-    kept = codes[SKIPPED:SKIPPED + count]
-    check_interleaving(kept)
-    return count, cycles, kept
+    capture = read_capture(os.path.join(run_dir, "converter_capture.txt"))
+    return count, cycles, kept_codes(capture, vdd, count)
 
 
 def compare(chosen_dir, reference_dir, vdd):
-    count, cycles, chosen = kept_codes(chosen_dir, vdd)
-    reference_count, reference_cycles, reference = kept_codes(reference_dir, vdd)
+    count, cycles, chosen = run_codes(chosen_dir, vdd)
+    reference_count, reference_cycles, reference = run_codes(reference_dir, vdd)
     if (reference_count, reference_cycles) != (count, cycles):
         raise ValueError(f"the records differ: {count} codes and {cycles} cycles against "
                          f"{reference_count} and {reference_cycles}")
