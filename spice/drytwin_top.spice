@@ -30,10 +30,14 @@ xground_b vss refp_b vss vss sg13_lv_nmos w=10u l=2u m=160
 * Damping of the bond resonance. With a 1 nH bond on each pin the decoupling
 * rings near 360 MHz, and each DAC move left about half its kick at the next
 * decision. About 4 ohm in each pin makes the loop overdamped, so the
-* decoupling recharges with a time constant near 1.8 ns. The average reference
-* current drops about 0.4 mV across it, a gain error of the channel.
-xdamp_pa vrefp_a refp_a vss rsil w=20u l=10u
-xdamp_na vrefn_a refn_a vss rsil w=20u l=10u
-xdamp_pb vrefp_b refp_b vss rsil w=20u l=10u
-xdamp_nb vrefn_b refn_b vss rsil w=20u l=10u
+* decoupling recharges with a time constant near 2 ns. The kit's resistors are
+* not among Drytwin's devices, so each is a MOS switch held on, a PMOS on the
+* vrefp pins and an NMOS on the vrefn pins, each with about 1 V of gate drive.
+* They measure 4.0 and 3.9 ohm at typical, 4.4 and 5.8 at slow and 3.4 and
+* 3.6 at fast. The average reference current drops a little across them, a
+* gain error of the channel that the background gain matching takes out.
+xdamp_pa vrefp_a vss refp_a vdda sg13_lv_pmos w=10u l=0.13u m=70
+xdamp_na vrefn_a vdda refn_a vss sg13_lv_nmos w=10u l=0.13u m=21
+xdamp_pb vrefp_b vss refp_b vdda sg13_lv_pmos w=10u l=0.13u m=70
+xdamp_nb vrefn_b vdda refn_b vss sg13_lv_nmos w=10u l=0.13u m=21
 .ends drytwin_top

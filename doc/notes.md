@@ -54,7 +54,7 @@ In the track-and-hold deck, a `save` given before `alterparam` and `reset` was f
 These are the plan's budgets for drytwin_boot, not rows of the specification, and they are open. The on resistance of the selected pair changes by 29% over the 0.2 to 1.0 V input range at typical (40 to 52 ohm), 47% at slow and 17% at fast, against 10%, because the switches' bulk sits at vss. The two legs mirror each other, so the mostly second-order error cancels differentially. With the stand-in load of 2.3 pF on each top plate and an inverter chain making sample, the sampler gives an SFDR of 96.0 to 105.8 dB over the three corners and both pn values. One record of the real track-and-hold bench (pn 0, typical, a standalone run of the deck) gave 103.2 dB. During track, the deselected gate stage holds 2.18 V (input plus vdda at the fast corner) across its pass device, and every bootstrapped switch holds that much from gate to bulk, against the plan's rule of no more than vdda across any two terminals. A stacked pass device with its midpoint held near vdda would remove the first.
 
 ## Bond ringing set the time step of every bench of the top
-The converter bench took 36 CPU minutes at typical even after the DAC and the settings were changed. Its steps stayed near 80 ps between clock edges, because each reference pin's 1 nH bond and the 200 pF of decoupling rang near 360 MHz with a decay time of about 4 ns, and every DAC move started the ring again. Replacing the bonds by 1 pH in a copy of the run cut the time points by 41%. Each reference pin now has about 4 ohm of rsil in series inside the top, so the loop is overdamped and the decoupling recharges with a time constant near 1.8 ns. In a 300 ns window the time points fell by 31% and the Newton iterations by 24%. The skew bench went from 164 to 101 CPU seconds, and its nominal skew from 1.1 to 0.08 ps, so most of what the first cut read as a few ps of nominal skew was the ringing.
+The converter bench took 36 CPU minutes at typical even after the DAC and the settings were changed. Its steps stayed near 80 ps between clock edges, because each reference pin's 1 nH bond and the 200 pF of decoupling rang near 360 MHz with a decay time of about 4 ns, and every DAC move started the ring again. Replacing the bonds by 1 pH in a copy of the run cut the time points by 41%. Each reference pin now has about 4 ohm in series inside the top, so the loop is overdamped and the decoupling recharges with a time constant near 2 ns. With rsil resistors of that value, the time points of a 300 ns window fell by 31% and the Newton iterations by 24%, the skew bench went from 164 to 101 CPU seconds, and its nominal skew from 1.1 to 0.08 ps, so most of what the first cut read as a few ps of nominal skew was the ringing. The specification allows only sg13_lv MOS and cap_cmim, so the resistors were then replaced by MOS switches held on (a PMOS of 700 um on each vrefp pin and an NMOS of 210 um on each vrefn pin, 3.4 to 5.8 ohm over the corners).
 
 ## Settings reference ended by the bench's own limit
 The first run of `make settings-check` lost its reference, because gear on separate plates takes about three times as long as the converter bench and signoff's 50-minute limit for that bench ended it. The copy of the configuration that the reference runs in now sets `patience = 6`.
