@@ -180,7 +180,9 @@ clean clone with an empty HOME.
        plates, the vrefp halves of bits 0 to 6 lose their two inverters, one
        set of integration settings (reltol 1e-4, trap, chgtol 1e-13) serves
        every bench and no deck overrides it, and CI takes a 64-code record.
-       The 128-code record is ``make converter-long``.
+       The 128-code record is ``make converter-long``. A MOS switch of about
+       4 ohm held on in each reference pin damps the bond resonance, whose
+       ringing had set the time step of every bench of the top.
      - converter bench in CI (function_typical, function_corners, power);
        ``make settings-check`` against reltol 1e-4 and gear on separate
        plates, recorded in ``doc/settings_check.md``
