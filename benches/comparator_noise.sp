@@ -1,4 +1,8 @@
 drytwin comparator input noise estimate
+* The comparator alone keeps gear and the default charge tolerance. Under the
+* trap and chgtol 1e-13 of the benches of the top, one offset sample stopped
+* with 'timestep too small' at node inp.
+.option method=gear chgtol=1e-14
 
 .param tcycle=6.25n
 .param small=1m
