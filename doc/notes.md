@@ -70,3 +70,6 @@ The first single-record deck took 929 CPU seconds at typical, because each 100 n
 
 ## Sampling latch powered up set
 With the first track moved to 48.875 ns, the first held sample of the track-and-hold bench was 0.24 V off and pn 0 read 27.1 dB. The sampling latch had powered up set, so channel A tracked from time zero and its boosters, which charge only during hold, never charged. arm_a is now also high until the first clk fall, so the first rising edge resets the latch. The first sample then agrees with a sine fit to the others within 31 to 54 uV over the corners.
+
+## Comparator offset sample stopped under the settings of the top
+The first CI run with trap and chgtol 1e-13 for every bench lost comparator offset sample 12 at typical, which stopped at 81.8 ns with 'timestep too small' at node inp, so comparator_offset_sigma had no figure and the short_input_pair fault could not be judged. The comparator benches are not benches of the top and gain nothing from the faster settings, so their decks set gear and the default charge tolerance again. The 30 samples then gave 3.01 mV.
