@@ -1,21 +1,24 @@
 # Bench run times
 
-CPU time of one run of each bench, from the first timed runs on this project's 8-core machine (`signoff sim` at one corner unless stated). Several runs shared the machine with other simulations, so the times are upper bounds. The plan booked about 10 CPU minutes a corner for the converter bench, two records of 6.4 us for the track-and-hold bench and seconds to a minute for the others.
+Every bench of the whole top is bound by the kit's PSP103 evaluations, about 11 us a device and Newton iteration, and the top has 548 MOS devices, so a bench costs what its time points cost. The times below are from the CI run of 2026-12-20 on commit 2b5cd91 (`.ci/run` on a clean clone with an empty HOME, 8 cores). Each is the wall time from a run's deck being written to its last log, while eight runs and one other simulation shared the eight cores, so it is an upper bound of the run's CPU time. The budget is the plan's CPU time a run.
 
-| Bench | Runs in `signoff run` | CPU time of one run | Notes |
-|---|---|---|---|
-| comparator | 1 (slow) | 5 to 6 s | |
-| comparator_offset | 30 (typical, mismatch) | about 10 s | four ramp passes in one run |
-| comparator_noise | none (no row uses it; `signoff sim` runs it) | about 1 s | an estimate from .noise, 228 uV at typical |
-| logic | 1 | 2 s | Icarus |
-| sleep | 3 (at 85 C) | about 1.2 min | 300 ns of the whole top |
-| skew | 60 (20 mismatch samples at each corner) | about 2.5 min at reltol 1e-3; 5 min at typical and 7 to 8 min at slow at 1e-4 | 590 ns of the whole top |
-| track_hold | 3 | over 34 min for the first record | two records of 6.65 us of the whole top at reltol 1e-4; ended by the 30-minute limit |
-| converter | 3 | no complete run yet | 6.82 us of the whole top and the logic; at 1e-3 it stops at 132 ns at typical and the slow and fast runs were unfinished after 34 min; at 1e-4 an unfinished run had used 64 CPU minutes (about two hours projected); ended by the 30-minute limit |
-| wake | 3 | 22 to 29 min (1342 s typical, 1444 s slow, 1497 s fast in the first runs; about 29 min at slow on the final netlists) | two sleeps of about 2 us; about 1.3 CPU s a converting ns and 0.12 in sleep |
+| Bench | Runs in `signoff run` | Time of one run | Budget | Notes |
+|---|---|---|---|---|
+| comparator | 1 (slow) | 6 s | | |
+| comparator_offset | 30 (typical, mismatch), 30 more for the short_input_pair fault | 11 to 15 s | | three chained ramp searches a run |
+| skew | 60 (20 mismatch samples at each corner) | 122 to 154 s, mean 138 s | 2 min | 490 ns of the top. Alone on the machine a run took 101 to 109 CPU seconds (`signoff sim` at typical, no mismatch) |
+| track_hold | 3 | 745 to 755 s | 15 min | 3.19 us of the top, 21,800 to 22,100 time points |
+| wake | 3 | 368 to 427 s | 10 min | 1.08 us of the top and the logic, two sleeps of about 160 ns |
+| converter | 3 | 1801 s typical, 1654 s slow, 1899 s fast | 35 min | 3.62 us of the top and the logic, 64 codes after 4 dropped |
+| sleep | 3 (at 85 C) | 35 to 38 s | 1 min | 300 ns of the top |
+| logic | 1 | about 2 s | | Icarus |
+| comparator_noise | none (no row uses it) | about 1 s | | `signoff sim` only; an estimate from .noise |
+| converter_long | none (`make converter-long`) | 3238 CPU s | | 6.82 us, 128 codes |
 
-The whole top has 654 MOS devices, and each Newton iteration costs about 8.5 ms in their model evaluation, so every bench of the top is bound by the number of time points. Two settings were tried to bring the converter bench near its budget: `xtrtol=7`, which undoes ngspice's cut of trtol to 1 when XSPICE devices are present (half the time points), and reltol 1e-3 in the converter and skew benches. The wake bench keeps 1e-4. Against reltol 1e-4, the sampled top-plate voltage of one side moved by 0.65 to 1.0 mV over one conversion (a stretch of 30 ns after 60 ns of the typical converter deck, run here by hand), mostly as one common offset. In the skew bench, 1e-3 moved the sampling instant of channel A against the clock edge from 176 ps to 122 ps and the nominal skew from 0.42 ps to 0.59 ps, while the skew that the row judges hardly moved: mismatch samples 1 and 2 at typical gave 3.61 and 2.38 ps at 1e-4, and 3.75 and 2.39 ps at 1e-3. The converter bench has no complete run yet, and the skew bench's 60 runs are the largest share of CI.
+Three changes brought the benches of the top to these times. Each DAC half is one cap_cmim strip, and the vrefp halves of bits 0 to 6 lost their two inverters (656 MOS devices down to 544, then 548 with the damping switches). Every bench of the top runs at reltol 1e-4 with trap and chgtol 1e-13, about three times faster than gear, and `make settings-check` compares the result with gear on separate plates (doc/settings_check.md). The MOS switches that damp the reference bonds cut the time points of the converter by about a quarter, because the bond's ringing had held the step near 80 ps between clock edges. The comparator benches keep gear, because one offset sample stopped with 'timestep too small' under trap.
 
 ## CI time
 
-With these benches a whole `signoff run` should take about an hour on 8 cores. The estimate comes from the times above, not from a finished run. The skew row's 60 runs come first, in about 20 minutes, and then the converter, wake and track-and-hold runs take up to 30 minutes each, where signoff's limit ends the converter and track-and-hold runs. One full run on a clean clone was started and stopped after its 20 typical skew samples, because at reltol 1e-4 the skew runs alone would have taken an hour. That is over the 30-minute aim.
+That CI run printed 3485 s (58 minutes), with `signoff run` taking 3331 s for the rows and 95 s for the planted faults. Two or three other simulations (the settings reference and the long converter record) shared the machine during the whole run, so a run alone should be a few minutes shorter.
+
+signoff takes the runs in the order of the rows, so the 60 skew runs fill the cores for the first 14 to 18 minutes and the three converter runs, each about half an hour, start only after them. The converter runs set the end of the run. On 8 cores that is about 30 CPU minutes past the skew runs, over the plan's aim of 30 minutes in all but under its limit of 60. A machine of 2 cores would need about four times as long, beyond CI's limit of 120 minutes, so the converter record and the skew runs are where more speed must come from.
