@@ -29,7 +29,7 @@ Every figure below is from one CI run (`.ci/run` on a clean clone with an empty 
 | Row | Limit | Figure | Source and run | Status |
 |---|---|---|---|---|
 | comparator_decision | at most 2 ns at 1 mV, slow | 1.06 ns | schematic, comparator bench, slow | met |
-| comparator_offset_sigma | at most 6 mV | 3.01 mV (30 samples, mean 0.17 mV) | schematic, comparator_offset bench, typical, seeds 1 to 30 | met |
+| comparator_offset_sigma | at most 6 mV | 3.01 mV (30 samples, mean 0.18 mV) | schematic, comparator_offset bench, typical, seeds 1 to 30 | met |
 | sampling_skew | at most 10 ps | 16.42 ps (slow, sample 7); 8 of 60 samples over 10 ps | schematic, skew bench, 20 samples at each corner | unmet, pending |
 | track_hold_sfdr | at least 64 dB | 88.3 dB (slow); 90.8 dB typical, 96.9 dB fast | schematic, track_hold bench, worse of the two pn values | met on the schematic |
 | wake_first_code | at most 200 ns | 169.0 ns | transistors, wake bench, every corner | met |
@@ -42,11 +42,11 @@ Every figure below is from one CI run (`.ci/run` on a clean clone with an empty 
 | flow_routing, flow_setup_slack, flow_hold_slack | | | flow not run yet | pending |
 | sleep_current (stretch) | at most 1 uA at 85 C | 0.88 uA (slow), 5.48 uA (typical), 14.2 uA (fast) | transistors, sleep bench, each process corner at 85 C | unmet at typical and fast |
 
-A 64-code record scatters SNDR by about 0.8 dB rms with the tone's phase, so the function rows show that the whole converter works rather than give its exact SNDR. The 128-code record of `make converter-long` gave 60.95 dB SNDR and 69.1 dB SFDR at typical (doc/converter_long.md). doc/spectrum_typical.png is the spectrum of the 64-code record from `make sim` at typical.
+A 64-code record scatters SNDR by about 0.8 dB rms with the tone's phase, so the function rows show that the whole converter works rather than give its exact SNDR. The 128-code record of `make converter-long` gave 60.95 dB SNDR and 69.1 dB SFDR at typical (doc/converter_long.md). doc/spectrum_typical.png is the spectrum of the same CI run's 64-code record at typical, drawn by `python3 -m model.plots spectrum` (the last step of `make sim`).
 
 The codes carry a gain error common to both channels: a +0.3137 V input reads 725 at typical against an ideal 712 (wake bench in the same CI run). Most of it comes from the top-plate parasitics, which attenuate the DAC steps at the top plate to about 0.958 of their ideal size, so the code's full scale is about 1.53 Vpp. It costs no SNDR at the 1.4 Vpp test level.
 
-Each reference pin has a MOS switch of about 4 ohm held on between the pin and the channel's decoupling. It damps the bond's resonance with the decoupling, so the reference error at each decision is at most 0.34 LSB over the corners (converter bench), and it also cut the CPU time of the benches of the top by a quarter to a third. Every bench runs at reltol 1e-4 with trap integration and chgtol 1e-13. `make settings-check` compares the converter's 64 codes under these settings with a run at reltol 1e-4 and gear on separate DAC plates, and doc/settings_check.md holds the result.
+Each reference pin has a MOS switch of about 4 ohm held on between the pin and the channel's decoupling. It damps the bond's resonance with the decoupling, so the reference error at each decision is at most 0.34 LSB over the corners (converter bench), and it also cut the CPU time of the benches of the top by a quarter to a third. Every bench of the top runs at reltol 1e-4 with trap integration and chgtol 1e-13, while the comparator benches keep gear. `make settings-check` compares the converter's 64 codes under these settings with a run at reltol 1e-4 and gear on separate DAC plates, and doc/settings_check.md holds the result.
 
 Most of the sleep current is drawn from the references (3.2 of 5.5 uA at typical and 12.7 of 14.2 uA at fast, both at 85 C), where the gate leakage of the decoupling and the leakage of the DAC drivers add up. They have not been measured apart yet. The wake bench sleeps for about 160 ns, long enough for the logic to stop but far too short to show the boost capacitors drooping through leakage over a long sleep.
 
