@@ -69,6 +69,16 @@ def before_sleep(a=700, b=705, pn=(0, 1)):
     return [(100e-9, a, 0, pn[0]), (150e-9, b, 1, pn[1])]
 
 
+EDGE = 2048 * STEP
+
+
+def one_wake(tmp_path, monkeypatch, request=200e-9, **options):
+    """A run of one sleep and one wake at EDGE, where A leads with code 700."""
+    codes = before_sleep() + burst(EDGE, lead=0, first=700, follow=705)
+    synthetic_run(tmp_path, codes, [(request, EDGE)], EDGE + 300e-9, **options)
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+
+
 def test_known_answer(tmp_path, monkeypatch, capsys):
     request, edge = 512 * STEP, 2048 * STEP
     codes = before_sleep(pn=(1, 1)) + burst(edge, lead=1, first=708, follow=698, pn=(1, 1), lead_delay=300 * STEP)
@@ -137,10 +147,7 @@ def test_missing_code_before_sleep(tmp_path, monkeypatch):
 
 
 def test_truncated_or_missing_capture(tmp_path, monkeypatch):
-    edge = 2048 * STEP
-    codes = before_sleep() + burst(edge, lead=0, first=700, follow=705)
-    synthetic_run(tmp_path, codes, [(200e-9, edge)], edge + 300e-9)
-    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    one_wake(tmp_path, monkeypatch)
     path = tmp_path / "wake_capture.txt"
     text = path.read_text()
     path.write_text(text[: len(text) // 2])
@@ -158,11 +165,8 @@ def test_truncated_or_missing_capture(tmp_path, monkeypatch):
 
 
 def test_wake_edge_must_match_sleep_pin(tmp_path, monkeypatch):
-    edge = 2048 * STEP
-    codes = before_sleep() + burst(edge, lead=0, first=700, follow=705)
-    synthetic_run(tmp_path, codes, [(200e-9, edge)], edge + 300e-9)
-    (tmp_path / "run.log").write_text(f"wake1_ns = {edge * 1e9 - 100:.6g}\n")
-    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    one_wake(tmp_path, monkeypatch)
+    (tmp_path / "run.log").write_text(f"wake1_ns = {EDGE * 1e9 - 100:.6g}\n")
     with pytest.raises(ValueError, match="sleep does not fall"):
         wake.main(str(tmp_path))
 
@@ -185,36 +189,24 @@ def test_shortest_sleep_wins(tmp_path, monkeypatch, capsys, short_first):
 
 
 def test_logic_that_never_sleeps_fails(tmp_path, monkeypatch):
-    edge = 2048 * STEP
-    codes = before_sleep() + burst(edge, lead=0, first=700, follow=705)
-    synthetic_run(tmp_path, codes, [(512 * STEP, edge)], edge + 300e-9, settle=None)
-    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    one_wake(tmp_path, monkeypatch, request=512 * STEP, settle=None)
     with pytest.raises(ValueError, match="does not sleep before wake 1"):
         wake.main(str(tmp_path))
 
 
 def test_sleep_after_the_wake_edge_fails(tmp_path, monkeypatch):
-    edge = 2048 * STEP
-    codes = before_sleep() + burst(edge, lead=0, first=700, follow=705)
-    synthetic_run(tmp_path, codes, [(512 * STEP, edge)], edge + 300e-9, settle=2048 - 512 + 8)
-    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    one_wake(tmp_path, monkeypatch, request=512 * STEP, settle=2048 - 512 + 8)
     with pytest.raises(ValueError, match="does not sleep before wake 1"):
         wake.main(str(tmp_path))
 
 
 def test_logic_awake_at_the_wake_edge_fails(tmp_path, monkeypatch):
-    edge = 2048 * STEP
-    codes = before_sleep() + burst(edge, lead=0, first=700, follow=705)
-    synthetic_run(tmp_path, codes, [(512 * STEP, edge)], edge + 300e-9, restart=-100)
-    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    one_wake(tmp_path, monkeypatch, request=512 * STEP, restart=-100)
     with pytest.raises(ValueError, match="does not sleep before wake 1"):
         wake.main(str(tmp_path))
 
 
 def test_missing_run_column(tmp_path, monkeypatch):
-    edge = 2048 * STEP
-    codes = before_sleep() + burst(edge, lead=0, first=700, follow=705)
-    synthetic_run(tmp_path, codes, [(512 * STEP, edge)], edge + 300e-9, skip=("run",))
-    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    one_wake(tmp_path, monkeypatch, request=512 * STEP, skip=("run",))
     with pytest.raises(ValueError, match="no column run"):
         wake.main(str(tmp_path))
