@@ -75,4 +75,4 @@ With the first track moved to 48.875 ns, the first held sample of the track-and-
 The first CI run with trap and chgtol 1e-13 for every bench lost comparator offset sample 12 at typical, which stopped at 81.8 ns with 'timestep too small' at node inp, so comparator_offset_sigma had no figure and the short_input_pair fault could not be judged. The comparator benches are not benches of the top and gain nothing from the faster settings, so their decks set gear and the default charge tolerance again. The 30 samples then gave 3.01 mV.
 
 ## Power reads high under trap
-In the settings check the converter's mean |V I| of the supply and reference sources read 176.9 uW under trap and 158.4 uW under gear on separate plates, at typical, while no code moved by more than 1 LSB. The codes and the power row are not at risk, but the power figure of the benches carries about 12% of integration error on the high side. The cause has not been isolated yet.
+In the settings check the converter's mean |V I| of the supply and reference sources read 176.9 uW under trap and 158.4 uW under gear on separate plates, at typical, while no code moved by more than 1 LSB. The codes and the power row are not at risk, but the power figure of the benches reads about 12% above that of the reference settings. The cause has not been isolated yet.
