@@ -1,8 +1,9 @@
 Drytwin skew bench: effective sampling instants of both channels for every pn pair
 * A samples at 25 ns + k 100 ns, B 50 ns later. Frame 1 only warms up the
-* boosters after the power-up, whose first hold charges them. Frames 2 and 3 run pn 0 on both channels, frames
-* 4 and 5 pn 1; even frames see a rising input ramp at the edge and odd frames a
-* falling one, so the pedestal cancels in the difference.
+* boosters after the power-up, whose first hold charges them. Frames 2 and 3
+* run pn 0 on both channels, frames 4 and 5 pn 1; even frames see a rising
+* input ramp at the edge and odd frames a falling one, so the pedestal cancels
+* in the difference.
 .include $ROOT/spice/drytwin_core.spice
 .include $ROOT/spice/drytwin_top.spice
 
