@@ -56,10 +56,4 @@ xsrn_b outp outn vss vss sg13_lv_nmos w=1u l=0.13u
 xsrn_c srn setn vdda vdda sg13_lv_pmos w=2u l=0.13u
 xsrn_d outp outn srn vdda sg13_lv_pmos w=2u l=0.13u
 
-* wire estimates
-clatp latp vss 2f
-clatn latn vss 2f
-cdp dp vss 1f
-cdn dn vss 1f
-
 .ends drytwin_cmp
