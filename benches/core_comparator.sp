@@ -31,8 +31,7 @@ rclk clk_source clk 50
 * rising edge resets the sampling latch, which powers up in either state.
 * The sample is the first after power-up, before any hold has charged the
 * boosters; both plates track the same node, so they still hold 0 V apart
-* near the common mode, and the bench prints the input
-* that reached the plates.
+* near the common mode, and the bench prints the input that reached the plates.
 vwin_a win_a_source 0 pulse(0 {vdd} -1.125n 100p 100p 12.4n 100n)
 rwin_a win_a_source win_a 100
 varm_a arm_a_source arm_a_reset pulse(0 {vdd} 23.875n 100p 100p 6.15n 100n)
