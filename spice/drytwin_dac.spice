@@ -119,6 +119,9 @@ xcn0 top bottom_n0 drytwin_dac_plates plates=1
 * dummy unit, one plate held at each reference
 xcdp top vrefp drytwin_dac_plates plates=1
 xcdn top vrefn drytwin_dac_plates plates=1
-* top-plate wire estimate for a 1024-plate array
-cwire top vss 100f
+* Top-plate wire estimate: about 200 um of TopMetal1 from the array's straps to
+* the core at 84 aF/um (area and fringe to substrate in the kit's extraction
+* rules), rounded up. The straps over the plates couple mostly to their own
+* bottom plates, which the strip capacitors above already hold.
+cwire top vss 20f
 .ends drytwin_dac
