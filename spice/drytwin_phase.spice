@@ -36,19 +36,16 @@ xarm3 arm_int arm_slow vdda vss drytwin_phase_inverter wn=0.3u wp=0.6u l=0.5u
 xarm4 arm_slow armed vdda vss drytwin_phase_inverter wn=0.3u wp=0.6u l=0.5u
 xstrike_n clk_int armed strike_n vdda vss drytwin_phase_nand wn=8u wp=2u
 xstrike strike_n strike vdda vss drytwin_phase_inverter wn=3u wp=16u
-cwire_strike strike vss 30f
 
-* sample driver, for the booster's input inverter and 30 fF of route
+* sample driver, for the booster's input inverters and the route
 xdrive1 q q_buf vdda vss drytwin_phase_inverter wn=0.6u wp=1.2u
 xdrive2 q_buf sample vdda vss drytwin_phase_inverter wn=1.5u wp=3u
-cwire sample vss 30f
 
 * comparator clock
 xcen1 cen cen_n vdda vss drytwin_phase_inverter
 xcen2 cen_n cen_int vdda vss drytwin_phase_inverter
 xclock clk_int cen_int ckc_n vdda vss drytwin_phase_nand wn=1u wp=1u
 xclock_drive ckc_n ckc vdda vss drytwin_phase_inverter wn=1.5u wp=3u
-cwire_ckc ckc vss 30f
 .ends drytwin_phase_channel
 
 .subckt drytwin_phase clk run win_a arm_a win_b arm_b cen_a cen_b
@@ -56,9 +53,8 @@ cwire_ckc ckc vss 30f
 * clock buffer, gated by run at its first stage so a clock left running costs nothing in sleep
 xgate clk run clk_n vdda vss drytwin_phase_nand wn=8u wp=6u
 xbuffer clk_n clk_int vdda vss drytwin_phase_inverter wn=4u wp=8u
-* both channel paths hang on one node; wire estimate for the mirrored route
-cwire clk_int vss 15f
 
+* both channel paths hang on clk_int, routed as mirror images in the core
 xchannel_a clk_int win_a arm_a cen_a sample_a strike_a ckc_a vdda vss drytwin_phase_channel
 xchannel_b clk_int win_b arm_b cen_b sample_b strike_b ckc_b vdda vss drytwin_phase_channel
 .ends drytwin_phase
