@@ -219,10 +219,12 @@ converter-long: $(COSIM_LIB)
 	exit $$status
 
 # Overstress of every sampler device at the fast corner, kept out of CI and
-# read by no row. The record is written whatever the run gives, and the
-# target then fails when signoff failed or the bench printed no figure.
+# read by no row. The post script finds the samplers' devices by their
+# subcircuit, so the run takes the schematic; the extracted core is flat. The
+# record is written whatever the run gives, and the target then fails when
+# signoff failed or the bench printed no figure.
 STRESS_OUT     := build/runs/stress-fast
-STRESS_COMMAND := signoff sim signoff/drytwin.toml overstress --corner fast -j 1 --out $(STRESS_OUT)
+STRESS_COMMAND := signoff sim signoff/drytwin.toml overstress --corner fast --schematic -j 1 --out $(STRESS_OUT)
 STRESS_RECORD  := doc/overstress.md
 
 .PHONY: overstress
