@@ -202,16 +202,19 @@ clean clone with an empty HOME.
      - At most two channel-own stages from the shared clock to the switch-gate
        discharge, with the channel's selection as a series enable and the
        booster's release on the same node.
-     - skew bench (sampling_skew, 20 samples at each corner). The edge-path
-       rework is not built yet; the row is open in ``signoff/pending``.
+     - skew bench (sampling_skew, 20 samples at each corner), on the
+       extracted core. The sampling edge now passes one NAND of the shared
+       clk_int and the settled arm, and one driver (strike), straight to the
+       discharge devices of every switch-gate stage.
    * - 16
      - The sampler's deselected gate stage holds 2.18 V from drain to source
        on a 1.2 V device at the fast corner.
      - serious
      - Gate-source, gate-drain and drain-source at most vdda + 0.1 V at any
        time; gate to bulk higher only while the channel is inverted.
-     - a bench that prints each sampler device's largest terminal voltage
-       over a conversion at the fast corner. Not built yet.
+     - overstress bench (``make overstress``, ``doc/overstress.md``). The
+       fix is not built yet: the bench reads 2.15 V at fast, and the rule
+       is open in ``signoff/pending``.
    * - 17
      - The code's full scale is 1.53 Vpp, not 1.6 Vpp. A +0.3137 V input
        reads 725 against 712, because the top plate's 97 fF attenuates the
@@ -219,7 +222,9 @@ clean clone with an empty HOME.
      - moderate
      - Aim at a top-plate parasitic under 2% of C_T, and state the gain error
        that is left.
-     - wake bench codes; the datasheet, which is not written yet
+     - wake bench codes; the README states the gain error that is left.
+       The DAC's own route estimate is now 20 fF from the kit's TopMetal1
+       capacitance, and the drawn core adds about 12 fF a top plate.
    * - 18
      - The track-and-hold row had no figure. Two 6.65 us records of the
        whole top cost 69 CPU minutes each and were ended by the run limit.
@@ -272,14 +277,21 @@ The revised plan was read once more against the measured notes:
      - serious
      - Gate to bulk may exceed vdda + 0.1 V only while the channel is
        inverted; every other pair stays within it.
-     - the overstress bench of finding 16. Not built yet.
+     - the overstress bench of finding 16, which counts gate to bulk only
+       while the gate is more than 0.5 V past the lower of source and drain
+       (NMOS). The rule is not met yet (finding 16).
    * - 23
      - A short discharge path would fight the booster. The pass device keeps
        the 0.94 pF boost capacitor on the switch gate until an enable about
        eight stages later, for a time that depends on the input.
      - serious
      - The release and the discharge are driven from the same two-stage node.
-     - skew bench, with the edge-path rework of finding 15. Not built yet.
+     - skew bench. Built differently from the fix's wording: the strike node
+       drives only the discharge, and the booster's kick is cut by arm 3.1 ns
+       before the edge, so at the edge nothing but the switch gate's own fall
+       releases the pass device and no long path is left. At slow, each
+       release and booster device moves the instant by less than 0.3 ps per
+       10 mV of threshold.
    * - 24
      - A merged DAC half of equal area is 8% light. The perimeter term is
        0.04 fF per um, 8.5% of a plate, so a square of 256 plates gives

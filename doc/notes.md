@@ -76,3 +76,24 @@ The first CI run with trap and chgtol 1e-13 for every bench lost comparator offs
 
 ## Power reads high under trap
 In the settings check the converter's mean |V I| of the supply and reference sources read 176.9 uW under trap and 158.4 uW under gear on separate plates, at typical, while no code moved by more than 1 LSB. The codes and the power row are not at risk, but the power figure of the benches reads about 12% above that of the reference settings. The cause has not been isolated yet.
+
+## Strike fired on every clock during the track
+The first cut of the two-stage sampling edge took its arm enable with one inversion too many, so the strike gate passed every clk edge while the switches tracked and discharged the switch gates each cycle. The enable now reaches the strike NAND through an even number of inversions, and the skew bench's held values are back on their ramps.
+
+## Gate stage stalled when the kick came late
+With the enable NAND made weaker, the gate stage's kick started after g0 had already lifted the boost capacitor's bottom plate, and the switch gate stopped near 0.8 V. The kick must lead sample_late, so the enable NAND is 3 um again and the kick is a 1 um / 3 um NOR of the enable and arm.
+
+## Kick against the release device
+A 4 um xzoff against a 3 um kick left some mismatch samples with a stalled gate stage, and the skew bench read up to 504 ps on them. The kick has to out-pull xzoff by a clear margin, so both are 2 um.
+
+## What sets the sampling skew now
+At slow, 10 mV of threshold shift moves the sampling instant by about 3.9 ps in the strike stages and by 2.8 ps, in the other direction, in the switch itself, because the switch's Ron against the top plate (about 150 ps) turns a Ron mismatch into a timing error. Every release and booster device moves it by less than 0.3 ps. Wider discharge devices (12 um) loaded strike, slowed the edge and did not lower the skew. Any further gain needs a smaller Ron C product or larger strike stages.
+
+## Deselected gate stage still overstressed
+The overstress bench confirmed the design review's finding at the fast corner. In the deselected gate stage node z follows the boosted plate (input plus vdda) while the switch gate sits at vss, so xpass (drain to source), xzoff (gate to source) and xzkick and xzhold (gate to drain) all see about 2.16 V against the 1.42 V allowed. The strike rework did not change this. A fix needs z held between bottom and top by devices that never span both, and a stacked pass device whose midpoint is clamped near vdda. Several stack-internal nodes (the mid node of the turn-off stack, the NAND and NOR internal nodes) also reach 1.42 to 1.52 V for a few picoseconds on fast edges.
+
+## Comparator slower once drawn
+The drawn comparator decides in 1.27 ns at slow against 1.06 ns on the schematic, because its latch nodes carry about 9 fF of wiring against the 2 fF estimate, and its outputs about 8 fF. Routed side by side on adjacent tracks, the two latch nodes had 2.8 fF between them and the outputs 4.7 fF; putting the set pair between the latch tracks and the set-reset pair between the output tracks cut this to 1.4 and 1.6 fF and the decision from 1.32 to 1.27 ns. latp and latn swap tracks at the cell's axis, so each sees its mirror image's neighbours, and they differ by 0.03 fF.
+
+## Gate straps on flipped rows
+The first comparator layout drew the gate straps of its y-flipped NMOS row on the source side, onto the substrate tap (Gat.d, Cnt.e, M1.b). The script had swapped the edges of a flipped PCell. The device class now knows which edge of a flipped device faces the rail.

@@ -9,8 +9,8 @@ the first wake and pn 0 at the second, so any channel offset left by mismatch is
 both pn orders. wake_code_error allows 4 LSB and wake_first_code 200 ns.
 
 This run covered 4 mismatch samples at the typical corner and the nominal netlist
-(run typical). It started at 2026-12-20 14:42 UTC, used 1664.63 CPU seconds in 1009.46 s of wall time on at most
-2 cores, and signoff exited with status 0. Every figure below is from the post
+(run typical). It started at 2026-12-20 18:51 UTC, used 1724.07 CPU seconds in 901.37 s of wall time on at most
+2 cores, and signoff exited with status 1. Every figure below is from the post
 script of its run (post.log), and none means that the run printed none.
 
 ## Codes at each wake
@@ -19,26 +19,23 @@ The error is the code after the wake less the code before the sleep.
 
 | Run | Wake | Channel | Code before | pn before | Code after | pn after | Error (LSB) | First code (ns) |
 |---|---|---|---|---|---|---|---|---|
-| typical | 1 | A | 725 | 1 | 725 | 1 | 0 | 119.00625 |
-| typical | 1 | B | 725 | 1 | 725 | 1 | 0 | 169.00625 |
-| typical | 2 | A | 725 | 0 | 725 | 0 | 0 | 169.00625 |
-| typical | 2 | B | 725 | 0 | 725 | 0 | 0 | 119.00625 |
-| typical_sample_1 | 1 | A | 729 | 1 | 729 | 1 | 0 | 119.00625 |
-| typical_sample_1 | 1 | B | 726 | 1 | 726 | 1 | 0 | 169.00625 |
-| typical_sample_1 | 2 | A | 720 | 0 | 720 | 0 | 0 | 169.00625 |
-| typical_sample_1 | 2 | B | 723 | 0 | 723 | 0 | 0 | 119.00625 |
-| typical_sample_2 | 1 | A | 728 | 1 | 728 | 1 | 0 | 119.00625 |
-| typical_sample_2 | 1 | B | 725 | 1 | 725 | 1 | 0 | 169.00625 |
-| typical_sample_2 | 2 | A | 721 | 0 | 721 | 0 | 0 | 169.00625 |
-| typical_sample_2 | 2 | B | 724 | 0 | 724 | 0 | 0 | 119.00625 |
-| typical_sample_3 | 1 | A | 727 | 1 | 727 | 1 | 0 | 119.00625 |
-| typical_sample_3 | 1 | B | 724 | 1 | 724 | 1 | 0 | 169.00625 |
-| typical_sample_3 | 2 | A | 723 | 0 | 723 | 0 | 0 | 169.00625 |
-| typical_sample_3 | 2 | B | 725 | 0 | 725 | 0 | 0 | 119.00625 |
-| typical_sample_4 | 1 | A | 728 | 1 | 728 | 1 | 0 | 119.00625 |
-| typical_sample_4 | 1 | B | 723 | 1 | 723 | 1 | 0 | 169.00625 |
-| typical_sample_4 | 2 | A | 721 | 0 | 721 | 0 | 0 | 169.00625 |
-| typical_sample_4 | 2 | B | 726 | 0 | 726 | 0 | 0 | 119.00625 |
+| typical | 1 | A | 718 | 1 | 718 | 1 | 0 | 119.00625 |
+| typical | 1 | B | 718 | 1 | 718 | 1 | 0 | 169.00625 |
+| typical | 2 | A | 717 | 0 | 717 | 0 | 0 | 169.00625 |
+| typical | 2 | B | 717 | 0 | 717 | 0 | 0 | 119.00625 |
+| typical_sample_1 | 1 | A | 717 | 1 | 717 | 1 | 0 | 119.00625 |
+| typical_sample_1 | 1 | B | 717 | 1 | 717 | 1 | 0 | 169.00625 |
+| typical_sample_1 | 2 | A | 718 | 0 | 718 | 0 | 0 | 169.00625 |
+| typical_sample_1 | 2 | B | 718 | 0 | 718 | 0 | 0 | 119.00625 |
+| typical_sample_2 | none | | | | | | | |
+| typical_sample_3 | 1 | A | 719 | 1 | 719 | 1 | 0 | 119.00625 |
+| typical_sample_3 | 1 | B | 717 | 1 | 717 | 1 | 0 | 169.00625 |
+| typical_sample_3 | 2 | A | 717 | 0 | 717 | 0 | 0 | 169.00625 |
+| typical_sample_3 | 2 | B | 718 | 0 | 718 | 0 | 0 | 119.00625 |
+| typical_sample_4 | 1 | A | 718 | 1 | 718 | 1 | 0 | 119.00625 |
+| typical_sample_4 | 1 | B | 717 | 1 | 717 | 1 | 0 | 169.00625 |
+| typical_sample_4 | 2 | A | 716 | 0 | 716 | 0 | 0 | 169.00625 |
+| typical_sample_4 | 2 | B | 718 | 0 | 718 | 0 | 0 | 119.00625 |
 
 ## Figures of each run
 
@@ -46,16 +43,16 @@ The error is the code after the wake less the code before the sleep.
 |---|---|---|---|---|---|---|---|---|
 | typical | 169.00625 | 0 | 1 | 1 | 1 | 2 | 2 | 162.24375 |
 | typical_sample_1 | 169.00625 | 0 | 1 | 1 | 1 | 2 | 2 | 162.24375 |
-| typical_sample_2 | 169.00625 | 0 | 1 | 1 | 1 | 2 | 2 | 162.24375 |
+| typical_sample_2 | none | none | none | none | none | none | none | none |
 | typical_sample_3 | 169.00625 | 0 | 1 | 1 | 1 | 2 | 2 | 162.24375 |
 | typical_sample_4 | 169.00625 | 0 | 1 | 1 | 1 | 2 | 2 | 162.24375 |
 
 ## Output of signoff
 
 ```
-wake typical: wake_edge1=4.5365e-07, wake_edge2=8.9115e-07, wake1_ns=453.65, wake2_ns=891.15, first_code_ns=169.01, code_error_lsb=0, pn_match=1, wakes=2, leads_a=1, leads_b=1, reused_pn0=2, reused_pn1=2, asleep_ns=162.24, wake1_a_code_before=725, wake1_a_pn_before=1, wake1_a_code_after=725, wake1_a_pn_after=1, wake1_a_error_lsb=0, wake1_a_delay_ns=119.01, wake1_b_code_before=725, wake1_b_pn_before=1, wake1_b_code_after=725, wake1_b_pn_after=1, wake1_b_error_lsb=0, wake1_b_delay_ns=169.01, wake2_a_code_before=725, wake2_a_pn_before=0, wake2_a_code_after=725, wake2_a_pn_after=0, wake2_a_error_lsb=0 and 7 more
-wake typical mismatch: wake_edge1=4.5365e-07, wake_edge2=8.9115e-07, wake1_ns=453.65, wake2_ns=891.15, first_code_ns=169.01, code_error_lsb=0, pn_match=1, wakes=2, leads_a=1, leads_b=1, reused_pn0=2, reused_pn1=2, asleep_ns=162.24, wake1_a_code_before=727..729(sigma 0.816), wake1_a_pn_before=1, wake1_a_code_after=727..729(sigma 0.816), wake1_a_pn_after=1, wake1_a_error_lsb=0, wake1_a_delay_ns=119.01, wake1_b_code_before=723..726(sigma 1.29), wake1_b_pn_before=1, wake1_b_code_after=723..726(sigma 1.29), wake1_b_pn_after=1, wake1_b_error_lsb=0, wake1_b_delay_ns=169.01, wake2_a_code_before=720..723(sigma 1.26), wake2_a_pn_before=0, wake2_a_code_after=720..723(sigma 1.26), wake2_a_pn_after=0, wake2_a_error_lsb=0 and 7 more
+wake typical: wake_edge1=4.5365e-07, wake_edge2=8.9115e-07, wake1_ns=453.65, wake2_ns=891.15, first_code_ns=169.01, code_error_lsb=0, pn_match=1, wakes=2, leads_a=1, leads_b=1, reused_pn0=2, reused_pn1=2, asleep_ns=162.24, wake1_a_code_before=718, wake1_a_pn_before=1, wake1_a_code_after=718, wake1_a_pn_after=1, wake1_a_error_lsb=0, wake1_a_delay_ns=119.01, wake1_b_code_before=718, wake1_b_pn_before=1, wake1_b_code_after=718, wake1_b_pn_after=1, wake1_b_error_lsb=0, wake1_b_delay_ns=169.01, wake2_a_code_before=717, wake2_a_pn_before=0, wake2_a_code_after=717, wake2_a_pn_after=0, wake2_a_error_lsb=0 and 7 more
+wake typical mismatch: 1 of 4 runs failed: ngspice: doAnalyses: TRAN:  Timestep too small; time = 1.56971e-07, timestep = 3.90625e-21: cause unrecorded., run simulation(s) aborted; see build/wake-mismatch/spec/wake/typical_sample_2/run.log
 row wake_first_code, met on the schematic: 169.0062 ns (at most 200) at typical
 row wake_code_error, met on the schematic: 0 LSB (at most 4) at typical
-Not a sign-off. Schematic of drytwin_dac, drytwin_phase, drytwin_boot, drytwin_cmp; runs in build/wake-mismatch/spec
+Not a sign-off. Schematic of drytwin_dac, drytwin_phase, drytwin_boot; runs in build/wake-mismatch/spec
 ```
