@@ -12,7 +12,7 @@ COSIM_DIR    := build/cosim
 COSIM_LIB    := $(COSIM_DIR)/drytwin_ctrl_cosim.so
 RTL_TEST_DIR := build/rtl-test
 
-.PHONY: cosim layout cosim-test rtl-test rtl-synth logic-bench sim test settings-check converter-long
+.PHONY: cosim layout extracted layout-picture cosim-test rtl-test rtl-synth logic-bench sim test settings-check converter-long
 
 cosim: $(COSIM_LIB)
 
@@ -21,6 +21,16 @@ PYTHON_EXE ?= python3
 
 layout:
 	$(PYTHON_EXE) layout/drytwin_core.py
+
+# The core as the benches of the top simulate it: Magic's extraction through
+# signoff, with the parallel fingers of each device merged back into one.
+extracted: layout
+	signoff extract signoff/core.toml drytwin_core --out build/extracted/run
+	python3 layout/merge_fingers.py build/extracted/drytwin_core.spice build/extracted/drytwin_core_merged.spice
+
+# the core's picture in doc/, from a fresh run of the script
+layout-picture: layout
+	$(PYTHON_EXE) layout/picture.py build/layout/drytwin_core.gds doc/layout_core.png
 
 # The stock verilator_shim.cpp tests output bits with (1 << i), an int shift,
 # so bits 31 and up of our 58-bit output vector read the wrong bits. vlnggen
@@ -62,7 +72,7 @@ sim: $(COSIM_LIB)
 	signoff sim signoff/drytwin.toml converter --corner typical
 	python3 -m model.plots spectrum build/signoff/drytwin.sim.converter/spec/converter/typical doc/spectrum_typical.png
 
-test: $(COSIM_LIB) layout
+test: $(COSIM_LIB) extracted
 	python3 -m pytest -q tests
 	$(MAKE) rtl-test cosim-test
 	signoff run signoff/drytwin.toml

@@ -1,0 +1,23 @@
+"""PNG of a drawn cell, in the kit's layer colours."""
+
+import os
+import sys
+
+import klayout.lay as lay
+
+LAYER_PROPERTIES = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
+
+
+def main(gds, png, width=1600, height=420):
+    view = lay.LayoutView()
+    view.load_layout(gds, True)
+    view.load_layer_props(LAYER_PROPERTIES)
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(png, width, height)
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 3:
+        sys.exit("usage: picture.py CELL.gds OUT.png")
+    main(*sys.argv[1:])
