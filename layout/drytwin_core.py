@@ -156,13 +156,14 @@ class Tracks:
     """Horizontal M2 tracks, one a net, reached by M3 drops from straps and M1 legs from gate straps.
 
     A twisted pair swaps tracks at the axis (one net over on M4, the other on M5), so that each
-    net of the pair sees the same neighbours as its mirror image.
+    net of the pair sees the same neighbours as its mirror image. A split net's track is broken
+    at the axis, each half fed on its own.
     """
 
     TWIST = 0.6
 
-    def __init__(self, cell, tracks, twisted=()):
-        self.cell, self.tracks, self.twisted = cell, dict(tracks), list(twisted)
+    def __init__(self, cell, tracks, twisted=(), split=()):
+        self.cell, self.tracks, self.twisted, self.split = cell, dict(tracks), list(twisted), set(split)
         for first, second in self.twisted:
             self.tracks[first], self.tracks[second] = (tracks[first], tracks[second]), (tracks[second], tracks[first])
         self.spans = {}
@@ -173,7 +174,8 @@ class Tracks:
         return y if not isinstance(y, tuple) else y[0] if x < 0 else y[1]
 
     def part(self, net, x):
-        return (net, -1 if x < 0 else 1) if isinstance(self.tracks[net], tuple) else (net, 0)
+        split = isinstance(self.tracks[net], tuple) or net in self.split
+        return (net, -1 if x < 0 else 1) if split else (net, 0)
 
     def touch(self, net, x):
         key = self.part(net, x)
@@ -461,9 +463,22 @@ class Rows:
             else:
                 placed.append((device, side * cursor, side < 0))
             cursor += device_width(device) + DEVICE_GAP + device.get("space", 0.0)
+            cursor += TIE if device.get("end_tie") else 0.0
         return placed, cursor - DEVICE_GAP
 
-    def build(self, ports, up=(), down=None, axis=(), lifts=(), joins=None, caps=(), pairs=(), quiet=()):
+    def leg_axis(self, placed):
+        """|x| of the leg's axis: the centre of the device marked "centre", or the middle of the
+        gap after the one marked "after"."""
+        for device, x, mirror in placed:
+            if device.get("axis"):
+                low, high = sorted(abs(edge) for edge in (x, x + (-1 if mirror else 1) * device_width(device)))
+                if device["axis"] == "centre":
+                    return (low + high) / 2
+                return high + (DEVICE_GAP + device.get("space", 0.0)) / 2
+        raise RuntimeError("a leg has no axis")
+
+    def build(self, ports, up=(), down=None, axis=(), lifts=(), joins=None, caps=(), pairs=(), quiet=(),
+              legs=False, leg_nets=(), leg_axis=(), shared_rows=None, even=(), blocks=(), join_below=False):
         """Places, straps and wires the block.
 
         up, down: ports whose link runs on to the top or bottom edge; axis: nets linked at x = 0;
@@ -471,19 +486,37 @@ class Rows:
         the alias fed from the trunk at the midpoint of its two gate drops; caps: (top, bottom)
         of each boost capacitor; pairs: name patterns of the left and right halves;
         quiet: nets kept one empty track away from their neighbours.
+        legs: each half is a leg of two stages (nets ending _s and _x) mirrored about its own axis,
+        the two stages sharing tracks and the rows aligned on that axis; leg_nets: nets without a
+        half's prefix linked on either side of each leg's axis; leg_axis: nets linked on the legs'
+        axes, their tracks split at x = 0; shared_rows: net -> row name, for nets of the two halves
+        on one track; even: groups of nets whose tracks are drawn to a common length; blocks: nets
+        given neighbouring tracks in this order; join_below: the trunks of joins run in the PMOS
+        channel, reached on M4.
         """
         cell = self.cell
         self.lifts = set(lifts)
         down = [net for net in ports if net not in up and net != "vss"] if down is None else list(down)
         joins = joins or {}
         self.channel_nets = {kind: self.nets(kind) for kind in "np"}
-        for alias, trunk in joins.items():
+        for alias, trunk in ({} if join_below else joins).items():
             nets = [net for net in self.channel_nets["n"] if net != trunk]
             nets.insert(nets.index(alias) + 1, trunk)
             self.channel_nets["n"] = nets
+        firsts, lasts = set(), set()
+        for block in blocks:
+            for kind in "np":
+                nets = self.channel_nets[kind]
+                present = [net for net in block if net in nets]
+                if present:
+                    index = min(nets.index(net) for net in present)
+                    nets = [net for net in nets if net not in present]
+                    self.channel_nets[kind] = nets[:index] + present + nets[index:]
+                    firsts.add((kind, present[0]))
+                    lasts.add((kind, present[-1]))
 
         # placement along x
-        positions = {}
+        positions, leg_rows = {}, {}
         halves = 0.0
         for kind in "np":
             centre = self.devices(kind, "centre")
@@ -492,16 +525,34 @@ class Rows:
             positions[kind] = self.row(kind, centre, -width / 2, 1, ties=False)[0] if centre else []
             start = width / 2 + 0.5
             for side, where in ((-1, "left"), (1, "right")):
-                placed, end = self.row(kind, self.devices(kind, where), start, side)
-                positions[kind] += placed
-                halves = max(halves, end)
+                leg_rows[(kind, side)] = self.row(kind, self.devices(kind, where), start, side)
+
+        # both rows of a leg moved out until their axes meet
+        self.axes = {}
+        for side in ((-1, 1) if legs else ()):
+            axes = {kind: self.leg_axis(leg_rows[(kind, side)][0]) for kind in "np"}
+            target = max(axes.values())
+            for kind in "np":
+                shift = snap(target - axes[kind])
+                devices, end = leg_rows[(kind, side)]
+                leg_rows[(kind, side)] = ([(d, snap(x + side * shift), m) for d, x, m in devices], end + shift)
+            self.axes[side] = side * target
+        for (kind, side), (devices, end) in leg_rows.items():
+            positions[kind] += devices
+            halves = max(halves, end)
 
         both = [net for net in self.channel_nets["n"] if net in self.channel_nets["p"]]
         plates = [top for top, _ in caps] + [bottom for _, bottom in caps]
         self.linked = list(dict.fromkeys(plates + [net for net in ports + both
                                                    if net not in self.lifts and net != "vss"]))
+        tail = {kind: self.row(kind, self.devices(kind, "tail"), halves + WELL_GAP, 1)[0] for kind in "np"}
+        if legs and any(device.get("axis") for device, _, _ in tail["n"]):
+            # the tail's two rows aligned on their own axis too
+            axes = {kind: self.leg_axis(tail[kind]) for kind in "np"}
+            target = max(axes.values())
+            tail = {kind: [(d, snap(x + target - axes[kind]), m) for d, x, m in tail[kind]] for kind in "np"}
         for kind in "np":
-            positions[kind] += self.row(kind, self.devices(kind, "tail"), halves + WELL_GAP, 1)[0]
+            positions[kind] += tail[kind]
 
         # vertical plan
         top = -0.75
@@ -509,10 +560,14 @@ class Rows:
         p_height = max(d["w"] / d["ng"] for d, _, _ in positions["p"])
 
         def role(net):
+            if net in (shared_rows or {}):
+                return shared_rows[net]
+            if legs and "." in net and net[-2:] in ("_s", "_x"):
+                return net.split(".", 1)[-1][:-2] + "_sx"
             net = net.split(".", 1)[-1]
             return net[:-2] if net[-2:] in ("_a", "_b") else net
 
-        # a quiet net gets an empty track on either side
+        # a quiet net, and a block of nets, gets an empty track on either side
         tracks = {}
         y = top - n_height - 0.52 - 0.55
         for kind in "np":
@@ -520,18 +575,18 @@ class Rows:
             for net in self.channel_nets[kind]:
                 if (kind, role(net)) not in tracks:
                     spaced = role(net) in quiet
-                    y -= TRACK_PITCH if spaced and not previous and tracks else 0.0
+                    y -= TRACK_PITCH if (spaced or (kind, net) in firsts) and not previous and tracks else 0.0
                     tracks[(kind, role(net))] = y
-                    y -= TRACK_PITCH * (2 if spaced else 1)
-                    previous = spaced
+                    y -= TRACK_PITCH * (2 if spaced or (kind, net) in lasts else 1)
+                    previous = spaced or (kind, net) in lasts
             if kind == "n":
                 y -= 1.0 - TRACK_PITCH
         p_gate_top = y + TRACK_PITCH - 0.55
         p_bottom = p_gate_top - 0.52 - p_height
         vdda_y = p_bottom - 1.05
         self.bottom = vdda_y - 0.9
-        channels = {kind: Tracks(cell, {net: tracks[(kind, role(net))] for net in self.channel_nets[kind]})
-                    for kind in "np"}
+        channels = {kind: Tracks(cell, {net: tracks[(kind, role(net))] for net in self.channel_nets[kind]},
+                                 split=leg_axis) for kind in "np"}
 
         # devices
         wells, self.lift_points, gate_drops = [], {}, {}
@@ -571,12 +626,25 @@ class Rows:
                 if kind == "p":
                     sign = -1 if mirror else 1
                     left, right = sorted([x, x + sign * device_width(device)])
-                    wells.append([device["place"], left, right, device.get("tie") and x - sign * TIE / 2])
+                    inner = left - TIE / 2 if left >= 0 else right + TIE / 2
+                    outer = right + TIE / 2 if left >= 0 else left - TIE / 2
+                    ties = ([inner] if device.get("tie") else []) + ([outer] if device.get("end_tie") else [])
+                    wells.append([device["place"], left, right, ties])
 
         # a net fed at the midpoint of its two drops, so both see equal routes
+        join_links = []
         for alias, trunk in joins.items():
             first, second = gate_drops[alias]
             x = snap((first + second) / 2)
+            if join_below:
+                low, high = channels["p"].tracks[trunk], channels["n"].tracks[alias]
+                wire(cell, "metal4", [(x, low), (x, high)], WIRE, vias=[(x, low, "metal2"), (x, high, "metal2")])
+                channels["n"].touch(alias, x)
+                channels["p"].touch(trunk, x)
+                channels["n"].runs.append(("metal3", alias, x, high, high))
+                channels["p"].runs.append(("metal3", trunk, x, low, low))
+                join_links.append((trunk, x, low, high))
+                continue
             low, high = sorted([channels["n"].tracks[alias], channels["n"].tracks[trunk]])
             wire(cell, "metal3", [(x, low), (x, high)], WIRE, vias=[(x, low, "metal2"), (x, high, "metal2")])
             for net in (alias, trunk):
@@ -586,12 +654,12 @@ class Rows:
         # wells of the PMOS row, each with its rail, taps and one pSD
         wells.sort(key=lambda well: well[1])
         merged = []
-        for net, left, right, tie in wells:
+        for net, left, right, ties in wells:
             if merged and merged[-1][0] == net:
                 merged[-1][2] = right
-                merged[-1][3] += [tie] if tie else []
+                merged[-1][3] += ties
             else:
-                merged.append([net, left, right, [tie] if tie else []])
+                merged.append([net, left, right, list(ties)])
         for well in merged:
             net, left, right, ties = well
             left = min([left] + [t - TIE / 2 for t in ties]) - 0.3
@@ -614,9 +682,12 @@ class Rows:
         windows = {}
         for top_net, bottom_net in caps:
             xs = [x for d, x, m in positions["n"] if d["drain"] == bottom_net or d["source"] == bottom_net]
-            windows[top_net] = windows[bottom_net] = sum(xs) / len(xs)
+            windows[top_net] = windows[bottom_net] = snap(sum(xs) / len(xs))
+            if legs:
+                windows[top_net] = windows[bottom_net] = snap(self.axes[1 if xs[0] > 0 else -1])
             reach[bottom_net], reach[top_net] = -2.0, 0.35
         self.m4 = [(net, x, top - n_height - 0.52, 0.9) for net, xs in self.lift_points.items() for x in xs]
+        self.m4 += join_links
 
         def span(net):
             ys = list(y_of[net]) + ([reach[net]] if net in reach else [])
@@ -649,12 +720,19 @@ class Rows:
                         return net[:-len(a)] + b
             return net
 
+        def stage_twin(net):
+            for first, second in (("_s", "_x"), ("_sb", "_xb"), ("_x", "_s"), ("_xb", "_sb")):
+                if net.endswith(first) and ("." in net or net in leg_nets):
+                    return net[:-len(first)] + second
+            return net
+
         def own_xs(net):
             return [run[2] for kind in "np" for run in channels[kind].runs if run[1] == net]
 
         self.links = {net: [0.0] for net in axis}
-        for net in self.links:
-            self.m4.append((net, 0.0) + span(net))
+        self.links.update({net: [snap(self.axes[-1]), snap(self.axes[1])] for net in leg_axis})
+        for net, xs in self.links.items():
+            self.m4 += [(net, x) + span(net) for x in xs]
         for net in self.linked:
             if net in self.links:
                 continue
@@ -668,16 +746,28 @@ class Rows:
                 xs, twin = [x for x in xs if x > 0], net
             else:
                 twin = None
+            # In a leg, a stage net's link has its other stage's at the mirror image about the
+            # leg's axis, and a net of the whole leg gets a link on either side of that axis.
+            stage = None
+            if legs and twin is not None and ("." in net or net in leg_nets):
+                if net[-2:] == "_x" or net[-3:] == "_xb":
+                    net, twin = stage_twin(net), stage_twin(twin)
+                    xs = own_xs(net)
+                stage, centre = (stage_twin(net), stage_twin(twin)), self.axes[1]
             middle = snap(windows.get(net, (min(xs) + max(xs)) / 2))
             for step in range(1200):
                 x = snap(middle + (step + 1) // 2 * 0.05 * (1 if step % 2 else -1))
-                if twin is not None and x < 0.3:
+                if twin is not None and x < 0.3 or stage and not 0.3 <= x - centre <= centre - 0.3:
                     continue
-                if free(net, x) and (twin is None or free(twin, -x)):
+                image = snap(2 * centre - x) if stage else None
+                if free(net, x) and (twin is None or free(twin, -x)) \
+                        and (stage is None or free(stage[0], image) and free(stage[1], -image)):
                     break
             else:
                 raise RuntimeError("no room for the link of %s" % net)
             placed = [(net, x)] + ([(twin, -x)] if twin is not None else [])
+            if stage:
+                placed += [(stage[0], image), (stage[1], -image)]
             for name, where in placed:
                 self.links.setdefault(name, []).append(where)
                 self.m4.append((name, where) + span(name))
@@ -704,7 +794,8 @@ class Rows:
         for net, xs in self.links.items():
             for x in xs:
                 low, high = span(net)
-                if net in reach:
+                # a top plate's second link stops short of Metal5, which its first one reaches
+                if net in reach and (reach[net] < 0 or x == xs[0]):
                     via_stack(cell, x, reach[net], "metal4", "metal5")
                 if net in up:
                     self.ends.setdefault(net, []).append((x, high))
@@ -716,8 +807,23 @@ class Rows:
                         via_stack(cell, x, channels[kind].tracks[net], "metal2", "metal4")
                 if high > low:
                     wire(cell, "metal4", [(x, high), (x, low)], WIRE)
+        for group in even:
+            for channel in channels.values():
+                keys = [key for key in channel.spans if key[0] in group]
+                low = min([channel.spans[key][0] for key in keys], default=0.0)
+                high = max([channel.spans[key][1] for key in keys], default=0.0)
+                for key in keys:
+                    channel.spans[key] = (low, high)
         for channel in channels.values():
             channel.finish()
+
+        # a split net's halves joined at the bottom edge, clear of the channels
+        for net in leg_axis:
+            xs = sorted(self.links[net])
+            y = self.bottom + 0.3
+            for x in xs:
+                via_stack(cell, x, y, "metal3", "metal4")
+            box(cell, "metal3", xs[0] - PAD / 2, y - STRAP / 2, xs[-1] + PAD / 2, y + STRAP / 2)
 
         # vss rail and substrate taps
         xs = [x for kind in "np" for d, x0, m in positions[kind] for x in (x0, x0 + (-1 if m else 1) * device_width(d))]
@@ -739,37 +845,39 @@ class Rows:
 # sampler
 
 # One leg, outward from the axis. place is the well of a PMOS (top: the boosted plate).
+# The crossed stage (x) is the mirror image of the straight one (s) about the leg's own axis,
+# which lies between the switches and through pass0.
 BOOT_LEG = table("""
+zhold_x     n 0.5 0.13 1  z_x     gate_x      bottom sub
+zkick_x     n 2   0.13 1  z_x     kick_x      bottom sub
+off_x       n 2   0.13 1  mid_x   en_xb       vss    sub
+protect_x   n 8   0.13 4  gate_x  vdda        mid_x  sub
+strike_x    n 8   0.13 4  mid_x   strike_leg  vss    sub
 switch_x    n 20  0.13 10 other   gate_x      in     sub
 switch_s    n 20  0.13 10 same    gate_s      in     sub
 strike_s    n 8   0.13 4  mid_s   strike_leg  vss    sub
-strike_x    n 8   0.13 4  mid_x   strike_leg  vss    sub
 protect_s   n 8   0.13 4  gate_s  vdda        mid_s  sub
-protect_x   n 8   0.13 4  gate_x  vdda        mid_x  sub
 off_s       n 2   0.13 1  mid_s   en_sb       vss    sub
-off_x       n 2   0.13 1  mid_x   en_xb       vss    sub
 zkick_s     n 2   0.13 1  z_s     kick_s      bottom sub
-zkick_x     n 2   0.13 1  z_x     kick_x      bottom sub
 zhold_s     n 0.5 0.13 1  z_s     gate_s      bottom sub
-zhold_x     n 0.5 0.13 1  z_x     gate_x      bottom sub
 input       n 6   0.13 3  bottom  g0          in     sub
 ground      n 4   0.13 2  bottom  ground      vss    sub
 zkick0      n 1   0.13 1  z0      sample_late bottom sub
 zhold0      n 0.5 0.13 1  z0      g0          bottom sub
 protect0    n 3   0.13 2  g0      vdda        mid0   sub
 off0        n 3   0.13 2  mid0    hold_late   vss    sub
-midup_s     p 1   0.13 1  mid_s   strike      up_s   vdda
-midup_en_s  p 2   0.13 1  up_s    en_sb       vdda   vdda
-midup_x     p 1   0.13 1  mid_x   strike      up_x   vdda
 midup_en_x  p 2   0.13 1  up_x    en_xb       vdda   vdda
-midup0      p 1   0.13 1  mid0    hold_late   vdda   vdda
-pass_s      p 4   0.13 2  gate_s  z_s         top    top
-zoff_s      p 2   0.13 1  z_s     gate_s      top    top
-pass_x      p 4   0.13 2  gate_x  z_x         top    top
+midup_x     p 1   0.13 1  mid_x   strike      up_x   vdda
 zoff_x      p 2   0.13 1  z_x     gate_x      top    top
+pass_x      p 4   0.13 2  gate_x  z_x         top    top
 charge      p 2   0.13 1  vdda    g0          top    top
 pass0       p 2   0.13 1  g0      z0          top    top
 zoff0       p 1   0.13 1  z0      g0          top    top
+pass_s      p 4   0.13 2  gate_s  z_s         top    top
+zoff_s      p 2   0.13 1  z_s     gate_s      top    top
+midup_s     p 1   0.13 1  mid_s   strike      up_s   vdda
+midup_en_s  p 2   0.13 1  up_s    en_sb       vdda   vdda
+midup0      p 1   0.13 1  mid0    hold_late   vdda   vdda
 """)
 
 # input inverters, enables and the delay line, shared by both legs
@@ -780,14 +888,14 @@ pn1_n       n 0.5 0.13 1  pn_n         pn           vss          sub
 pn2_n       n 0.5 0.13 1  pn_int       pn_n         vss          sub
 arm1_n      n 0.5 0.13 1  arm_n        arm          vss          sub
 arm2_n      n 0.5 0.13 1  arm_int      arm_n        vss          sub
+kick_x_b    n 1   0.13 1  kick_x       arm_int      vss          sub
+kick_x_a    n 1   0.13 1  kick_x       en_xb        vss          sub
+nand_x_b    n 3   0.13 2  nand_x       pn_int       vss          sub
+nand_x_a    n 3   0.13 2  en_xb        sample_int   nand_x       sub
 nand_s_a    n 3   0.13 2  en_sb        sample_int   nand_s       sub
 nand_s_b    n 3   0.13 2  nand_s       pn_n         vss          sub
-nand_x_a    n 3   0.13 2  en_xb        sample_int   nand_x       sub
-nand_x_b    n 3   0.13 2  nand_x       pn_int       vss          sub
 kick_s_a    n 1   0.13 1  kick_s       en_sb        vss          sub
 kick_s_b    n 1   0.13 1  kick_s       arm_int      vss          sub
-kick_x_a    n 1   0.13 1  kick_x       en_xb        vss          sub
-kick_x_b    n 1   0.13 1  kick_x       arm_int      vss          sub
 delay1_n    n 1   0.13 1  hold         sample_int   vss          sub
 delay2_n    n 1   0.13 1  sample_late  hold         vss          sub
 delay3_n    n 2   0.13 1  hold_late    sample_late  vss          sub
@@ -800,14 +908,14 @@ pn1_p       p 1   0.13 1  pn_n         pn           vdda         vdda
 pn2_p       p 1   0.13 1  pn_int       pn_n         vdda         vdda
 arm1_p      p 1   0.13 1  arm_n        arm          vdda         vdda
 arm2_p      p 1   0.13 1  arm_int      arm_n        vdda         vdda
+kick_x_pb   p 3   0.13 2  kick_x_mid   arm_int      vdda         vdda
+kick_x_pa   p 3   0.13 2  kick_x       en_xb        kick_x_mid   vdda
+nand_x_pb   p 3   0.13 2  en_xb        pn_int       vdda         vdda
+nand_x_pa   p 3   0.13 2  en_xb        sample_int   vdda         vdda
 nand_s_pa   p 3   0.13 2  en_sb        sample_int   vdda         vdda
 nand_s_pb   p 3   0.13 2  en_sb        pn_n         vdda         vdda
-nand_x_pa   p 3   0.13 2  en_xb        sample_int   vdda         vdda
-nand_x_pb   p 3   0.13 2  en_xb        pn_int       vdda         vdda
 kick_s_pa   p 3   0.13 2  kick_s       en_sb        kick_s_mid   vdda
 kick_s_pb   p 3   0.13 2  kick_s_mid   arm_int      vdda         vdda
-kick_x_pa   p 3   0.13 2  kick_x       en_xb        kick_x_mid   vdda
-kick_x_pb   p 3   0.13 2  kick_x_mid   arm_int      vdda         vdda
 delay1_p    p 2   0.13 1  hold         sample_int   vdda         vdda
 delay2_p    p 2   0.13 1  sample_late  hold         vdda         vdda
 delay3_p    p 4   0.13 2  hold_late    sample_late  vdda         vdda
@@ -825,15 +933,31 @@ def draw_boot():
                                    "strike")}
     left = renamed(BOOT_LEG, "p.", dict(shared, **{"in": "inp", "same": "topp", "other": "topn"}))
     right = renamed(BOOT_LEG, "n.", dict(shared, **{"in": "inn", "same": "topn", "other": "topp"}))
-    # room between the two switches for the top-plate leads
+    # The top-plate leads stand over the comparator's inputs, 3.6 um either side of the leg's
+    # axis, which sets the room between the switches.
     for half in (left, right):
-        half[0]["space"] = 2.4
-    rows = Rows(cell, left, right, renamed(BOOT_CONTROL, "", {}))
-    # strike enters on the axis and feeds each leg's pair of discharge devices at their midpoint
+        for device in half:
+            device["mirror"] = device["name"].endswith("_x")
+            device["axis"] = {"switch_x": "after", "pass0": "centre"}.get(device["name"][2:])
+            device["space"] = 1.2 if device["name"].endswith("switch_x") else 0.0
+            # each well of a leg tied at both ends, so the two stages see the same tie drops
+            device["end_tie"] = device["name"][2:] in ("midup_x", "zoff_s", "midup_en_s")
+    # the crossed enable and kick gates mirror the straight ones
+    control = renamed(BOOT_CONTROL, "", {})
+    for device in control:
+        device["mirror"] = "_x_" in device["name"]
+        device["axis"] = "after" if device["name"] in ("nand_x_a", "nand_x_pa") else None
+    rows = Rows(cell, left, right, control)
+    # Strike enters each leg on its axis, in the PMOS channel, and feeds the leg's pair of
+    # discharge devices at their midpoint, so both stages see the same strike route.
     rows.build(BOOT_PORTS, up=("vdda",), down=("inp", "inn", "sample", "strike", "arm", "pn", "vdda"),
-               axis=("strike",), lifts=("topp", "topn"), joins={"p.strike_leg": "strike", "n.strike_leg": "strike"},
+               leg_axis=("strike",), lifts=("topp", "topn"), joins={"p.strike_leg": "strike", "n.strike_leg": "strike"},
                caps=[("p.top", "p.bottom"), ("n.top", "n.bottom")], pairs=[("p.", "n."), ("inp", "inn")],
-               quiet=("strike",))
+               quiet=("strike",), legs=True, leg_nets=("inp", "inn", "vdda", "en_sb", "en_xb", "kick_s", "kick_x"),
+               shared_rows={"inp": "in", "inn": "in"},
+               even=(("en_sb", "en_xb"), ("kick_s", "kick_x")),
+               blocks=(("kick_x", "en_xb", "en_sb", "kick_s"), ("nand_x", "nand_s"), ("kick_x_mid", "kick_s_mid")),
+               join_below=True)
 
     # top-plate bars above the vss rail; each plate's lead leaves from the middle of its bar, so
     # all four switches see the same route length to the lead's end

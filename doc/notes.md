@@ -97,3 +97,9 @@ The drawn comparator decides in 1.27 ns at slow against 1.06 ns on the schematic
 
 ## Gate straps on flipped rows
 The first comparator layout drew the gate straps of its y-flipped NMOS row on the source side, onto the substrate tap (Gat.d, Cnt.e, M1.b). The script had swapped the edges of a flipped PCell. The device class now knows which edge of a flipped device faces the rail.
+
+## Extracted core slower to simulate
+The first skew run on the extracted core took 176 CPU seconds against 95 s on the schematic, side by side on the same machine. Magic writes every finger of a multi-finger PCell as a device of its own, so the core went from 344 to 600 MOS devices, and each is evaluated at every Newton iteration of every bench of the top. `make extracted` now merges each device's parallel fingers back into one device with ng fingers and their junction areas and perimeters summed (layout/merge_fingers.py), which gives the schematic's 344 devices. The same run then took 137 s. The remaining difference has not been isolated: grounding the coupling capacitors in a copy of the run changed its time by a few percent only.
+
+## Wake bench stopped under trap on two runs
+Under trap, the wake bench stopped with 'timestep too small' on mismatch sample 2 at typical (157 ns in) during `make wake-mismatch`, and at the crossed corner ss_hot (1.038 us in) during `make crossed-corners`. The same deck of sample 2 ran to its end under gear. Neither stop names a node. The nominal runs at typical, slow and fast have not stopped so far, but a mismatch run of the top can, so the records list both stops as failures. The cause is still open.
