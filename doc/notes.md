@@ -103,3 +103,12 @@ The first skew run on the extracted core took 176 CPU seconds against 95 s on th
 
 ## Wake bench stopped under trap on two runs
 Under trap, the wake bench stopped with 'timestep too small' on mismatch sample 2 at typical (157 ns in) during `make wake-mismatch`, and at the crossed corner ss_hot (1.038 us in) during `make crossed-corners`. The same deck of sample 2 ran to its end under gear. Neither stop names a node. The nominal runs at typical, slow and fast have not stopped so far, but a mismatch run of the top can, so the records list both stops as failures. The cause is still open.
+
+## Crossed switch sampled later than the straight one once drawn
+On the first extracted core the crossed pair of each sampler sampled 7.8 ps after the straight pair at slow, 3.4 ps at typical and 0.9 ps at fast, with no mismatch (about 0.1 ps on the schematic). The crossed stages' gate, mid and z nets carried 2 to 4 fF more wiring than the straight ones, and leg p's gates 3 to 5 fF more than leg n's, because the track order put them beside different neighbours. Each leg now has its crossed stage and switch mirrored about the leg's axis against the straight ones, each straight and crossed pair shares one track split at the axis, and the legs mirror each other. The pairs then agree within 0.16 fF and the nominal skew is 0.38, 1.98 and 0.47 ps at typical, slow and fast. The top plates grew from about 11.7 to 14.3 fF, because one plate's two switches now sit a leg apart, and strike from 41 to 59 fF.
+
+## Boost capacitor off the grid
+The boost capacitor was placed at the mean x of its bottom-plate devices, which fell off the 5 nm grid, and DRC failed on the MIM, its vias and Metal5. Every computed coordinate of the script now goes through snap().
+
+## Split strike track left the sampler open
+Breaking the strike track at the sampler's axis left the block's two halves unconnected inside drytwin_boot, so its own LVS failed although the core joined them. A Metal3 bar along the block's lower edge joins them in the block.
