@@ -24,43 +24,63 @@ Drytwin is a 10-bit, 20 MS/s analog-to-digital converter IP on IHP SG13G2 (sg13_
 
 ## Results
 
-Every figure below is from one CI run (`.ci/run` on a clean clone with an empty HOME, commit 2b5cd91, 2026-12-20, 3485 s on 8 cores), except where the table names another run. All are transistor simulations of the schematic, because no block is drawn yet: rows that the specification marks extracted are judged on the schematic until the core is drawn, and the model rows wait for the model. The corners are typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -20 C, worst-case passives) and fast (ff, 1.32 V, 85 C, best-case passives). signoff/pending lists everything that is open.
+Every figure below is from one CI run (`.ci/run` on a clean clone with an empty HOME, commit 640b788, 2026-12-20, on 8 cores), except where the table names another run. That run finished `signoff run signoff/drytwin.toml` 3260 s after it started and then stopped at a planted fault, as described below the table. The core (both samplers, both comparators and the phase drivers) is drawn, and every bench of the top simulates its extracted netlist, with the DAC still on its schematic and its wire estimates. The comparator benches simulate the drawn comparator. The corners are typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -20 C, worst-case passives) and fast (ff, 1.32 V, 85 C, best-case passives). signoff/pending lists everything that is open.
 
 | Row | Limit | Figure | Source and run | Status |
 |---|---|---|---|---|
-| comparator_decision | at most 2 ns at 1 mV, slow | 1.06 ns | schematic, comparator bench, slow | met |
-| comparator_offset_sigma | at most 6 mV | 3.01 mV (30 samples, mean 0.18 mV) | schematic, comparator_offset bench, typical, seeds 1 to 30 | met |
-| sampling_skew | at most 10 ps | 16.42 ps (slow, sample 7); 8 of 60 samples over 10 ps | schematic, skew bench, 20 samples at each corner | unmet, pending |
-| track_hold_sfdr | at least 64 dB | 88.3 dB (slow); 90.8 dB typical, 96.9 dB fast | schematic, track_hold bench, worse of the two pn values | met on the schematic |
-| wake_first_code | at most 200 ns | 169.0 ns | transistors, wake bench, every corner | met |
-| wake_code_error | at most 4 LSB | 0 LSB | transistors, wake bench, every corner; 0 LSB on 4 mismatch samples (doc/wake_mismatch.md) | met |
-| power | at most 400 uW | 176.9 uW (141.9 uW slow, 223.4 uW fast) | transistors, converter bench, typical | met |
-| function_typical | at least 56 dB SNDR | 60.78 dB (SFDR 67.4 dB) | transistors, converter bench, typical, 64 codes | met |
-| function_corners | at least 54 dB SNDR | 60.78 dB at typical (61.18 dB slow, 61.05 dB fast) | transistors, converter bench, every corner, 64 codes | met |
+| comparator_decision | at most 2 ns at 1 mV, slow | 1.27 ns | extracted comparator, comparator bench, slow | met |
+| core_comparator_decision | at most 2 ns at 1 mV, slow | 1.63 ns, timed from the core's clk pin | extracted core, its top plates loaded by 2.2 pF each; `signoff run signoff/core.toml` by hand on the tree of the same commit, not in CI | met |
+| comparator_offset_sigma | at most 6 mV | 2.67 mV (30 samples) | extracted comparator, comparator_offset bench, typical, seeds 1 to 30 | met |
+| sampling_skew | at most 10 ps | 13.51 ps (slow, sample 15); 4 of the 20 slow samples over 10 ps, the worst 6.87 ps at typical and 5.40 ps at fast | extracted core, skew bench, 20 samples at each corner | unmet, pending |
+| track_hold_sfdr | at least 64 dB | 79.8 dB (slow); 90.3 dB typical, 94.1 dB fast | extracted core, track_hold bench, worse of the two pn values | met |
+| wake_first_code | at most 200 ns | 169.0 ns | extracted core, wake bench, every corner | met |
+| wake_code_error | at most 4 LSB | 0 LSB | extracted core, wake bench, every corner; 0 LSB on 3 of 4 mismatch samples of the schematic core, the fourth stopped (doc/wake_mismatch.md) | met |
+| power | at most 400 uW | 211.8 uW (171.4 uW slow, 264.8 uW fast) | extracted core, converter bench, typical | met |
+| function_typical | at least 56 dB SNDR | 60.35 dB (SFDR 68.3 dB) | extracted core, converter bench, typical, 64 codes | met |
+| function_corners | at least 54 dB SNDR | 60.35 dB at typical (61.57 dB slow, 61.45 dB fast) | extracted core, converter bench, every corner, 64 codes | met |
 | sndr_model, sfdr_model, model_agreement | | | model not built yet | pending |
 | logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | Icarus testbench | met |
 | flow_routing, flow_setup_slack, flow_hold_slack | | | flow not run yet | pending |
-| sleep_current (stretch) | at most 1 uA at 85 C | 0.88 uA (slow), 5.48 uA (typical), 14.2 uA (fast) | transistors, sleep bench, each process corner at 85 C | unmet at typical and fast |
+| sleep_current (stretch) | at most 1 uA at 85 C | 0.91 uA (slow), 3.50 uA (typical), 13.8 uA (fast) | extracted core, sleep bench, each process corner at 85 C | unmet at typical and fast |
 
-A 64-code record scatters SNDR by about 0.8 dB rms with the tone's phase, so the function rows show that the whole converter works rather than give its exact SNDR. The 128-code record of `make converter-long` gave 60.95 dB SNDR and 69.1 dB SFDR at typical (doc/converter_long.md). doc/spectrum_typical.png is the spectrum of the same CI run's 64-code record at typical, drawn by `python3 -m model.plots spectrum` (the last step of `make sim`).
+The CI run stopped after `signoff run signoff/drytwin.toml`, because its planted fault short_input_pair was no longer caught: the fault changed only the comparator's schematic, while the benches now simulate the drawn comparator. The fault now changes the schematic and the layout script alike (see below); signoff/core.toml did not run in that CI run, and passed whole in a run by hand of the same tree (`signoff run signoff/core.toml`, SIGNOFF PASS).
 
-The codes carry a gain error common to both channels: a +0.3137 V input reads 725 at typical against an ideal 712 (wake bench in the same CI run). Most of it comes from the top-plate parasitics, which attenuate the DAC steps at the top plate to about 0.958 of their ideal size, so the code's full scale is about 1.53 Vpp. It costs no SNDR at the 1.4 Vpp test level.
+A 64-code record scatters SNDR by about 0.8 dB rms with the tone's phase, so the function rows show that the whole converter works rather than give its exact SNDR. The 128-code record of `make converter-long` gave 60.95 dB SNDR and 69.1 dB SFDR at typical on the first schematic core (doc/converter_long.md); it has not been run again on the drawn core. doc/spectrum_typical.png is the spectrum of an earlier CI run's 64-code record at typical, drawn by `python3 -m model.plots spectrum` (the last step of `make sim`).
 
-Each reference pin has a MOS switch of about 4 ohm held on between the pin and the channel's decoupling. It damps the bond's resonance with the decoupling, so the reference error at each decision is at most 0.34 LSB over the corners (converter bench), and it also cut the CPU time of the benches of the top by a quarter to a third. Every bench of the top runs at reltol 1e-4 with trap integration and chgtol 1e-13, while the comparator benches keep gear. `make settings-check` compares the converter's 64 codes under these settings with a run at reltol 1e-4 and gear on separate DAC plates (doc/settings_check.md, run of 2026-12-20). No code moved by more than 1 LSB, 8 of the 64 moved by 1 LSB, and SNDR read 60.78 dB against 59.93 dB. Power read 176.9 uW against 158.4 uW, so the power figure under trap reads about 12% above the reference, on the safe side of its row.
+The codes carry a gain error common to both channels, because the top plate's own parasitic capacitance attenuates every DAC step. In this CI run a +0.3137 V input read 718 at typical against an ideal 712.8 (wake bench), so the DAC steps reach the top plate at 0.975 of their ideal size and the code's full scale is 1.56 Vpp. An AC run of one top plate in hold at typical gives 2.22 pF of DAC capacitance and, with the schematic core, 59 fF of parasitics (2.7%): 20 fF of the DAC's route estimate, about 39 fF of switch junctions and comparator input, to which the drawn core adds about 14 fF of wiring. The aim of under 2% of C_T is therefore missed. The first cut's route estimate was 100 fF; it is now taken from the kit's TopMetal1 capacitance for about 200 um of route. The gain error costs no SNDR at the 1.4 Vpp test level, and the background gain matching equalises the two channels.
+
+Each reference pin has a MOS switch of about 4 ohm held on between the pin and the channel's decoupling. It damps the bond's resonance with the decoupling, so the reference error at each decision is at most 0.35 LSB over the corners (converter bench), and it also cut the CPU time of the benches of the top by a quarter to a third. Every bench of the top runs at reltol 1e-4 with trap integration and chgtol 1e-13, while the comparator benches keep gear. `make settings-check` compares the converter's 64 codes under these settings with a run at reltol 1e-4 and gear on separate DAC plates (doc/settings_check.md, run of 2026-12-20). No code moved by more than 1 LSB, 8 of the 64 moved by 1 LSB, and SNDR read 60.78 dB against 59.93 dB. Power read 176.9 uW against 158.4 uW, so the power figure under trap reads about 12% above the reference, on the safe side of its row.
 
 Most of the sleep current is drawn from the references (3.2 of 5.5 uA at typical and 12.7 of 14.2 uA at fast, both at 85 C), where the gate leakage of the decoupling and the leakage of the DAC drivers add up. They have not been measured apart yet. The wake bench sleeps for about 160 ns, long enough for the logic to stop but far too short to show the boost capacitors drooping through leakage over a long sleep.
+
+### The sampling edge
+
+Each channel's sampling instant comes from its strike node: one NAND of the shared, buffered clock with the channel's arm, settled 3.1 ns ahead of the edge, and one driver, which go straight to the discharge devices of all four switch-gate stages of the channel's sampler. Nothing else lies in the edge's path, and pn only chooses which stage was on during the track. The set-reset latch that makes sample now only holds the switches off for the rest of the frame and runs the boosters' charge phase. The booster's kick is cut by arm 3.1 ns before the edge, so at the edge only the switch gate's own fall releases the pass device. On the schematic this brought the worst of the 20 slow samples from 16.42 to 9.67 ps. On the drawn core the crossed switch first sampled 7.8 ps after the straight one at slow, with no mismatch, because its gate-stage nets carried 2 to 4 fF more wiring; with the two stages of each leg drawn as mirror images the nominal skew at slow is 1.98 ps. With mismatch the row is still missed at slow, as the table says. The remaining spread comes mostly from the strike stages and from the switches' own threshold mismatch, which their Ron against the top plate (about 150 ps) turns into timing.
+
+### The drawn core
+
+layout/drytwin_core.py draws the core with klayout.db and IHP's PCells, one device at a time. Each block is two rows (NMOS under the vss rail, PMOS on their wells) with a channel of Metal2 tracks, one track per net at a fixed pitch, reached by straight vertical wires, and the devices come from a table per block in the script. Channel A is the mirror image of channel B about the phase drivers, so every extracted net of A equals its twin in B; each comparator's input pair and each sampler's straight and crossed stages are drawn as mirror images too. The core is 28,731 um2, DRC clean in the kit's KLayout deck and LVS clean by Magic and netgen, block by block and whole (`signoff run signoff/core.toml`). doc/layout_core.png is the core, drawn by `make layout-picture`. The benches of the top simulate the core as `make extracted` writes it: Magic's capacitance-only extraction through `signoff extract`, with the parallel fingers of each device merged back into one device (layout/merge_fingers.py), because Magic writes every finger of a PCell as a device of its own and the 600 devices made every bench of the top slower. The planted layout fault (tests/faults/missing_clock_via.patch) leaves out the via of channel B's comparator clock route, and LVS catches it.
+
+### Checks outside CI
+
+`make overstress` prints the largest terminal voltage of every sampler device over a conversion at the fast corner (doc/overstress.md). It reads 2.153 V against vdda + 0.1 V = 1.42 V: in the deselected switch-gate stage, the pass device's gate node follows the boosted plate while the switch gate sits at vss, so four devices of that stage see the input plus vdda. This rule is not met yet and stands in signoff/pending. `make crossed-corners` runs each block's shortest bench at ss and 85 C, ff at -20 C and 1.08 V, tt with worst-case and with best-case passives, and sf and fs at 1.08 V and -20 C (doc/crossed_corners.md). Every block held its rows at every crossing. The only failure was a wake run at ss and 85 C, which stopped with 'timestep too small' near its end, as one mismatch sample of `make wake-mismatch` did at typical. The first four crossings ran on the schematic core and sf and fs on an extracted core of an earlier layout.
 
 ## Using it
 
 | Command | What it does |
 |---|---|
 | `make sim` | builds the logic for cosimulation, runs the converter bench at the typical corner and plots its spectrum into doc/spectrum_typical.png |
-| `make test` | what CI runs: the Python tests, the logic's Icarus test, and `signoff run signoff/drytwin.toml` |
+| `make test` | what CI runs: the layout and its extraction, the Python tests, the logic's Icarus test, `signoff run signoff/drytwin.toml` and then `signoff run signoff/core.toml` |
+| `make layout` | runs layout/drytwin_core.py, which writes the GDS of the comparator, the sampler, the phase drivers and the core under build/layout |
+| `make extracted` | the core's extracted netlist with merged fingers, as the benches of the top simulate it |
+| `make layout-picture` | draws doc/layout_core.png from a fresh layout |
+| `make overstress` | the overstress bench at the fast corner on the schematic; writes doc/overstress.md (not part of CI) |
+| `make crossed-corners` | each block's shortest bench at the crossed corners of benches/crossed_corners.toml; writes doc/crossed_corners.md (about two CPU hours, not part of CI) |
 | `make wake-mismatch` | the wake bench on fixed-seed mismatch samples, both pn orders; writes doc/wake_mismatch.md (not part of CI) |
 | `make converter-long` | the converter's 128-code record at typical; writes doc/converter_long.md (not part of CI) |
 | `make settings-check` | the converter bench at typical under the project's integration settings and under reltol 1e-4 with gear on separate DAC plates; writes doc/settings_check.md (about two CPU hours, not part of CI) |
 
-The tools are those of the machine image: ngspice 45 with the IHP SG13G2 PDK under `$PDK_ROOT`, Verilator (through ngspice's vlnggen and d_cosim), Icarus Verilog, Yosys, Python 3 with the packages in requirements.txt, and `signoff`, the project's sign-off command. `signoff run` judges every row of the specification from the benches listed in signoff/drytwin.toml, and its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending, which CI prints.
+The tools are those of the machine image: ngspice 45 with the IHP SG13G2 PDK under `$PDK_ROOT`, Verilator (through ngspice's vlnggen and d_cosim), Icarus Verilog, Yosys, KLayout's Python module under `$PYTHON_EXE` for the layout script, Magic and Netgen (called by signoff), Python 3 with the packages in requirements.txt, and `signoff`, the project's sign-off command. `signoff run` judges every row of the specification from the benches listed in signoff/drytwin.toml, and the drawn core's DRC, LVS, extraction and its own row from signoff/core.toml; its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending, which CI prints.
 
 ## Layout of the repository
 
@@ -68,8 +88,9 @@ The tools are those of the machine image: ngspice 45 with the IHP SG13G2 PDK und
 |---|---|
 | spice/ | one hand-written subcircuit a block: drytwin_boot, drytwin_dac, drytwin_cmp, drytwin_phase, and the levels above them, drytwin_core and drytwin_top |
 | rtl/ | the control logic in SystemVerilog and its cosimulation wrapper |
-| benches/ | plain ngspice decks, one a row, and the shared converter harness |
-| model/ | the measurement code of the benches (spectrum, captures, converter, track-and-hold, wake, settings check) |
+| benches/ | plain ngspice decks, one a row, the shared converter harness, the overstress bench and the crossed-corners configuration |
+| layout/ | the layout script of the core, the finger merge of its extracted netlist, and the picture script |
+| model/ | the measurement code of the benches (spectrum, captures, converter, track-and-hold, wake, settings check, overstress, crossed corners) |
 | tests/ | pytest tests of the measurement code, an AC check of the DAC's merged plates, the logic's self-checking testbench, a small cosimulation deck, the planted faults, and in tests/cases the separate-plate DAC of the settings check |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| signoff/ | the sign-off configurations of the converter and of the drawn core, their locked limits and the pending list |
 | doc/ | the design review table, the design notes, bench run times and the records of the make targets |

@@ -112,3 +112,9 @@ The boost capacitor was placed at the mean x of its bottom-plate devices, which 
 
 ## Split strike track left the sampler open
 Breaking the strike track at the sampler's axis left the block's two halves unconnected inside drytwin_boot, so its own LVS failed although the core joined them. A Metal3 bar along the block's lower edge joins them in the block.
+
+## Sampling skew, three attempts
+The skew row allows 10 ps, worst over the three corners and 20 mismatch samples at each. The first cut, whose edge crossed nine channel-own stages, read 16.42 ps at slow (sample 7) in the CI run of commit 2b5cd91. The two-stage strike brought the schematic to 9.67 ps at slow over its 20 samples (a `signoff sim` run of the row's slow samples). The drawn core, with each leg's straight and crossed stages drawn alike, reads 1.98 ps at slow without mismatch but 13.51 ps at slow with it (sample 15, 4 of 20 over 10 ps), 6.87 ps at typical and 5.40 ps at fast, in the CI run of commit 640b788. At slow the strike stages move the instant by about 3.9 ps and the switch by 2.8 ps per 10 mV of threshold, so the next step is a smaller Ron C product or larger, better matched strike stages.
+
+## Planted comparator fault no longer caught
+In the CI run of commit 640b788 the short_input_pair fault no longer failed comparator_offset_sigma. The patch shrank the input pair in spice/drytwin_cmp.spice only, while the comparator benches now simulate the drawn comparator, which the patch did not touch. The fault now narrows the pair's fingers from 2.5 um to 0.3 um in the schematic and in the layout script alike, with `make layout` as its build. Run by hand on a patched copy, the offset bench then read 7.33 mV over the same 30 samples, against 2.67 mV on the clean tree and the row's 6 mV.
