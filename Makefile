@@ -16,7 +16,7 @@ RTL_TEST_DIR := build/rtl-test
 
 cosim: $(COSIM_LIB)
 
-# Drawn core: GDS of the comparator and of the core under build/layout
+# Drawn core: GDS of the comparator, sampler, phase drivers and core under build/layout
 PYTHON_EXE ?= python3
 
 layout:

@@ -29,7 +29,7 @@ Every figure below is from one CI run (`.ci/run` on a clean clone with an empty 
 | Row | Limit | Figure | Source and run | Status |
 |---|---|---|---|---|
 | comparator_decision | at most 2 ns at 1 mV, slow | 1.27 ns | extracted comparator, comparator bench, slow | met |
-| core_comparator_decision | at most 2 ns at 1 mV, slow | 1.54 ns, timed from the core's clk pin (1.63 ns on Magic's netlist with every finger a device of its own) | extracted core with merged fingers, its top plates loaded by 2.2 pF each; `signoff run signoff/core.toml` by hand after that commit, not in CI | met |
+| core_comparator_decision | at most 2 ns at 1 mV, slow | 1.63 ns, timed from the core's clk pin | extracted core (Magic's netlist), its top plates loaded by 2.2 pF each; `signoff run signoff/core.toml` by hand on the same tree, not in CI | met |
 | comparator_offset_sigma | at most 6 mV | 2.67 mV (30 samples) | extracted comparator, comparator_offset bench, typical, seeds 1 to 30 | met |
 | sampling_skew | at most 10 ps | 13.51 ps (slow, sample 15); 4 of the 20 slow samples over 10 ps, the worst 6.87 ps at typical and 5.40 ps at fast | extracted core, skew bench, 20 samples at each corner | unmet, pending |
 | track_hold_sfdr | at least 64 dB | 79.8 dB (slow); 90.3 dB typical, 94.1 dB fast | extracted core, track_hold bench, worse of the two pn values | met |
@@ -43,7 +43,7 @@ Every figure below is from one CI run (`.ci/run` on a clean clone with an empty 
 | flow_routing, flow_setup_slack, flow_hold_slack | | | flow not run yet | pending |
 | sleep_current (stretch) | at most 1 uA at 85 C | 0.91 uA (slow), 3.50 uA (typical), 13.8 uA (fast) | extracted core, sleep bench, each process corner at 85 C | unmet at typical and fast |
 
-The CI run stopped after `signoff run signoff/drytwin.toml`, because its planted fault short_input_pair was no longer caught: the fault changed only the comparator's schematic, while the benches now simulate the drawn comparator. The fault now changes the schematic and the layout script alike (see below); signoff/core.toml did not run in that CI run. Run by hand on a clean clone of the next commit, and again after its core was also given the merged netlist, it ended SIGNOFF PASS.
+The CI run stopped after `signoff run signoff/drytwin.toml`, because its planted fault short_input_pair was no longer caught: the fault changed only the comparator's schematic, while the benches now simulate the drawn comparator. The fault now changes the schematic and the layout script alike (see below); signoff/core.toml did not run in that CI run. Run by hand on a clean clone of the next commit, it ended SIGNOFF PASS.
 
 A 64-code record scatters SNDR by about 0.8 dB rms with the tone's phase, so the function rows show that the whole converter works rather than give its exact SNDR. The 128-code record of `make converter-long` gave 60.95 dB SNDR and 69.1 dB SFDR at typical on the first schematic core (doc/converter_long.md); it has not been run again on the drawn core. doc/spectrum_typical.png is the spectrum of an earlier CI run's 64-code record at typical, drawn by `python3 -m model.plots spectrum` (the last step of `make sim`).
 

@@ -12,7 +12,7 @@ Every bench of the whole top is bound by the kit's PSP103 evaluations, about 11 
 | converter | 3 | 1866 s typical, 1681 s slow, 1746 s fast | 35 min | 3.62 us of the top and the logic, 64 codes after 4 dropped |
 | sleep | 3 (at 85 C) | 29 to 39 s | 1 min | 300 ns of the top |
 | logic | 1 | about 2 s | | Icarus |
-| core comparator (signoff/core.toml) | 1 (slow) | 161 s | | 62 ns of the extracted core with merged fingers and its DAC stand-ins, in a run by hand of `signoff run signoff/core.toml` (2 min 50 s whole, with DRC, LVS and extraction; 244 s and 4 min 13 s on Magic's netlist with every finger a device) |
+| core comparator (signoff/core.toml) | 1 (slow) | 244 s | | 62 ns of the extracted core with its DAC stand-ins, in a run by hand of `signoff run signoff/core.toml` (4 min 13 s whole, with DRC, LVS and extraction) |
 | comparator_noise | none (no row uses it) | about 1 s | | `signoff sim` only; an estimate from .noise |
 | overstress | none (`make overstress`) | about 3 CPU minutes | | the schematic at fast, every node saved |
 | converter_long | none (`make converter-long`) | 3238 CPU s | | 6.82 us, 128 codes, on the first schematic core |
@@ -21,6 +21,6 @@ Each DAC half is one cap_cmim strip, the vrefp halves of bits 0 to 6 have no inv
 
 ## CI time
 
-`signoff run signoff/drytwin.toml` finished 3260 s (54 minutes) after the CI run started, including 102 s for the planted faults, and the run then stopped at the short_input_pair fault, so signoff/core.toml did not run in it. Run whole by hand, signoff/core.toml took 4 minutes 13 seconds on Magic's netlist and 2 minutes 50 seconds once its core, too, was simulated with merged fingers, which would bring the CI run to about 57 minutes, close to the limit of 60 and far over the aim of 30.
+`signoff run signoff/drytwin.toml` finished 3260 s (54 minutes) after the CI run started, including 102 s for the planted faults, and the run then stopped at the short_input_pair fault, so signoff/core.toml did not run in it. Run whole by hand on the same tree, signoff/core.toml took 4 minutes 13 seconds, which would have brought the CI run to about 58 minutes, close to the limit of 60 and far over the aim of 30.
 
 signoff takes the runs in the order of the rows, so the 60 skew runs fill the cores for the first 19 minutes and the three converter runs, each about half an hour, start only after them; the fast corner's started 24 minutes in. A machine of 2 cores would need about four times as long, beyond CI's limit of 120 minutes. The converter record and the skew runs are where more speed must come from.

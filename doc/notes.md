@@ -120,4 +120,4 @@ The skew row allows 10 ps, worst over the three corners and 20 mismatch samples 
 In the CI run of commit 640b788 the short_input_pair fault no longer failed comparator_offset_sigma. The patch shrank the input pair in spice/drytwin_cmp.spice only, while the comparator benches now simulate the drawn comparator, which the patch did not touch. The fault now narrows the pair's fingers from 2.5 um to 0.3 um in the schematic and in the layout script alike, with `make layout` as its build. Run by hand on a patched copy, the offset bench then read 7.33 mV over the same 30 samples, against 2.67 mV on the clean tree and the row's 6 mV.
 
 ## Merged fingers read a faster comparator
-With the core's fingers merged back into devices of ng fingers, core_comparator_decision reads 1.54 ns at slow against 1.63 ns on Magic's netlist with every finger a device of its own. The junction areas and perimeters are summed, so the difference lies in how the kit's model treats ng fingers against separate devices, which matches how the schematic is simulated. It has not been traced further. signoff/core.toml now simulates the merged netlist too, which brought its comparator bench from 244 to 161 s.
+In a trial where signoff/core.toml simulated the merged netlist, core_comparator_decision read 1.54 ns at slow against 1.63 ns on Magic's netlist with every finger a device of its own, and its bench took 161 s against 244 s. The junction areas and perimeters are summed, so the difference lies in how the kit's model treats ng fingers against separate devices; it has not been traced further. core.toml keeps Magic's netlist, because `signoff extract` on a configuration that names its own `extracted` netlist returns that netlist, so `make extracted` would read its own output, and on a clean clone it would find none.
