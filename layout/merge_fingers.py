@@ -9,7 +9,7 @@ device of ng fingers with their junction areas and perimeters summed.
 
 import re
 import sys
-from collections import OrderedDict
+from dataclasses import dataclass, field
 
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 SUMMED = ("ad", "as", "pd", "ps")
@@ -32,7 +32,7 @@ def device(line):
     words = line.split()
     if len(words) < 6 or not words[0][0] in "xX" or words[5] not in MOS_MODELS:
         return None
-    params = OrderedDict()
+    params = {}
     for word in words[6:]:
         key, equals, text = word.partition("=")
         if not equals:
@@ -47,9 +47,43 @@ def device(line):
     return words[0], *words[1:5], words[5], params
 
 
+@dataclass
+class Group:
+    """Parallel fingers met so far, oriented as the first of them."""
+    name: str
+    drain: str
+    gate: str
+    source: str
+    bulk: str
+    model: str
+    params: dict
+    sums: dict = field(default_factory=lambda: dict.fromkeys(SUMMED, 0.0))
+    fingers: int = 0
+
+    def add(self, drain, params):
+        if drain != self.drain:
+            params = {**params, "ad": params["as"], "as": params["ad"], "pd": params["ps"], "ps": params["pd"]}
+        for key in SUMMED:
+            self.sums[key] += value(params[key])
+        self.fingers += 1
+
+    def line(self):
+        words = [self.name, self.drain, self.gate, self.source, self.bulk, self.model]
+        for key, text in self.params.items():
+            if key == "w":
+                words.append(f"w={value(text) * self.fingers:.6g}")
+            elif key in SUMMED:
+                words.append(f"{key}={self.sums[key]:.6g}")
+            else:
+                words.append(f"{key}={text}")
+        if self.fingers > 1:
+            words.append(f"ng={self.fingers}")
+        return " ".join(words)
+
+
 def merge(lines):
     """The netlist's lines with each group of parallel fingers as one line, in the order first met."""
-    groups, out = OrderedDict(), []
+    groups, out = {}, []
     for line in lines:
         found = device(line)
         if found is None:
@@ -59,34 +93,10 @@ def merge(lines):
         others = tuple((key, text) for key, text in params.items() if key not in SUMMED)
         key = (model, gate, bulk, frozenset((drain, source)), others)
         if key not in groups:
-            groups[key] = [name, drain, source, model, gate, bulk, params, {k: 0.0 for k in SUMMED}, 0]
-            out.append(key)
-        group = groups[key]
-        swapped = (drain, source) != (group[1], group[2])
-        for own, theirs in (("ad", "as"), ("pd", "ps")) if swapped else ():
-            params = {**params, own: params[theirs], theirs: params[own]}
-        for summed in SUMMED:
-            group[7][summed] += value(params[summed])
-        group[8] += 1
-
-    text = []
-    for entry in out:
-        if not isinstance(entry, tuple):
-            text.append(entry)
-            continue
-        name, drain, source, model, gate, bulk, params, sums, fingers = groups[entry]
-        words = [name, drain, gate, source, bulk, model]
-        for key, text_value in params.items():
-            if key == "w":
-                words.append(f"w={value(text_value) * fingers:.6g}")
-            elif key in SUMMED:
-                words.append(f"{key}={sums[key]:.6g}")
-            else:
-                words.append(f"{key}={text_value}")
-        if fingers > 1:
-            words.append(f"ng={fingers}")
-        text.append(" ".join(words))
-    return text
+            groups[key] = Group(name, drain, gate, source, bulk, model, params)
+            out.append(groups[key])
+        groups[key].add(drain, params)
+    return [entry.line() if isinstance(entry, Group) else entry for entry in out]
 
 
 def main(source, target):
