@@ -346,3 +346,31 @@ crossed-corners: | $(COSIM_LIB)
 	cat $(CROSSED_RECORD); \
 	exit $$status
 
+# The control logic through the stock OpenROAD flow, from synthesis to
+# detailed routing under build/flow. A change to the RTL or to flow/ starts
+# the run afresh. flow-bench times the routed design at the slow and fast
+# corners and prints its figures.
+FLOW_ROUTED := build/flow/results/ihp-sg13g2/drytwin_ctrl/base/5_route.odb
+FLOW_FILES  := $(wildcard flow/*.mk flow/*.sdc flow/*.tcl flow/*.py)
+
+.PHONY: flow flow-bench
+flow: $(FLOW_ROUTED)
+
+$(FLOW_ROUTED): $(RTL_SV) $(FLOW_FILES)
+	$(PYTHON_EXE) flow/drytwin_flow.py run
+
+flow-bench: flow
+	$(PYTHON_EXE) flow/drytwin_flow.py figures
+
+# Datasheet curves, and the table of the correction's known limits under build/,
+# from the run folders of a model bench run and a wake bench run (by default
+# those of the last `signoff run`); the datasheet names the runs.
+MODEL_RUN ?= build/signoff/drytwin/spec/model/typical_sample_1
+WAKE_RUN  ?= build/signoff/drytwin/spec/wake/typical
+
+.PHONY: datasheet-curves
+datasheet-curves:
+	python3 -m model.datasheet spectra $(MODEL_RUN) doc/model_spectra.png
+	python3 -m model.datasheet convergence $(MODEL_RUN) doc/model_convergence.png
+	python3 -m model.datasheet wake $(WAKE_RUN) doc/wake_codes.png
+	python3 -m model.datasheet limits $(MODEL_RUN) build/datasheet_limits.md

@@ -1,8 +1,8 @@
 Drytwin converter bench: the whole converter and its logic at 20 MS/s
-* A coherent 1.4 Vpp tone, 29 cycles in 64 codes (9.0625 MHz). The first four
-* codes after reset are dropped, then 64 are kept. Power is the mean over 32
-* frames of the kept window, of every supply and reference source, each
-* counted as |V I|.
+* A coherent 1.4 Vpp tone, 29 cycles in 64 codes (9.0625 MHz). The first code
+* of each channel is dropped, because its sample is taken before the boosters
+* have charged, then 64 are kept. Power is the mean over 32 frames of the kept
+* window, of every supply and reference source, each counted as |V I|.
 .include $ROOT/spice/drytwin_core.spice
 .include $ROOT/spice/drytwin_top.spice
 .include $ROOT/benches/converter_harness.spice
@@ -11,10 +11,10 @@ vcm cm 0 {vcm}
 vtone_p inp_src cm sin(0 0.35 9.0625meg)
 vtone_n inn_src cm sin(0 -0.35 9.0625meg)
 
-vrst rst_n 0 pwl(0 0 20n 0 20.1n {vdd})
+vrst rst_n 0 pwl(0 0 5n 0 5.1n {vdd})
 vsleep sleep 0 0
 
-.tran 0.78125n 3.62u uic
+.tran 0.78125n 3.505u uic
 .control
 * ngspice cuts trtol to 1 once XSPICE devices are present; keep the analog default
 set xtrtol=7
@@ -25,7 +25,7 @@ run
 
 let supply_power = abs(v(vdda) * i(vdda)) + abs(v(vrp_a) * i(vrefp_a_src)) + abs(v(vrn_a) * i(vrefn_a_src))
 + + abs(v(vrp_b) * i(vrefp_b_src)) + abs(v(vrn_b) * i(vrefn_b_src))
-meas tran mean_power avg supply_power from=0.34u to=3.54u
+meas tran mean_power avg supply_power from=0.225u to=3.425u
 let power_uw = mean_power * 1e6
 echo "power_uw = $&power_uw"
 echo "record_codes = 64"

@@ -1,5 +1,5 @@
 Drytwin long converter record: the whole converter and its logic, 128 codes at 20 MS/s
-* A coherent 1.4 Vpp tone, 59 cycles in 128 codes (9.21875 MHz). The first four
+* A coherent 1.4 Vpp tone, 59 cycles in 128 codes (9.21875 MHz). The first two
 * codes after reset are dropped, then 128 are kept. Power is the mean over 64
 * frames of the kept window, of every supply and reference source, each
 * counted as |V I|.
@@ -11,10 +11,10 @@ vcm cm 0 {vcm}
 vtone_p inp_src cm sin(0 0.35 9.21875meg)
 vtone_n inn_src cm sin(0 -0.35 9.21875meg)
 
-vrst rst_n 0 pwl(0 0 20n 0 20.1n {vdd})
+vrst rst_n 0 pwl(0 0 5n 0 5.1n {vdd})
 vsleep sleep 0 0
 
-.tran 0.78125n 6.82u uic
+.tran 0.78125n 6.705u uic
 .control
 * ngspice cuts trtol to 1 once XSPICE devices are present; keep the analog default
 set xtrtol=7
@@ -25,7 +25,7 @@ run
 
 let supply_power = abs(v(vdda) * i(vdda)) + abs(v(vrp_a) * i(vrefp_a_src)) + abs(v(vrn_a) * i(vrefn_a_src))
 + + abs(v(vrp_b) * i(vrefp_b_src)) + abs(v(vrn_b) * i(vrefn_b_src))
-meas tran mean_power avg supply_power from=0.34u to=6.74u
+meas tran mean_power avg supply_power from=0.225u to=6.625u
 let power_uw = mean_power * 1e6
 echo "power_uw = $&power_uw"
 echo "record_codes = 128"

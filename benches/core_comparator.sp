@@ -85,7 +85,7 @@ xload_bp load_b dec_b vdda vdda sg13_lv_pmos w=1u l=0.13u
 cwire_a dec_a 0 5f
 cwire_b dec_b 0 5f
 
-.tran 5p 62n uic
+.tran 50p 62n uic
 
 .control
 save clk dec_a topp_a topn_a vdda

@@ -1,7 +1,7 @@
 Drytwin wake bench: first codes after wake against the last codes before sleep
 * DC input of +0.3137 V differential (ideally code 712). Each channel converts
 * two frames after reset and two after the first wake, and the logic sleeps
-* (run low) for about 160 ns before each wake. The LFSR makes A lead at the
+* (run low) for about 25 ns before each wake. The LFSR makes A lead at the
 * first wake and B at the second, and each channel reuses pn 1 at the first
 * wake and pn 0 at the second. The run ends once both channels have sent their
 * first code after the second wake.
@@ -13,7 +13,7 @@ vcm cm 0 {vcm}
 vdc_p inp_src cm 0.15685
 vdc_n inn_src cm -0.15685
 
-vrst rst_n 0 pwl(0 0 20n 0 20.1n {vdd})
+vrst rst_n 0 pwl(0 0 5n 0 5.1n {vdd})
 
 * Sleep requests and wake edges
 * Each request falls after the second frame of both channels has started and
@@ -23,12 +23,12 @@ vrst rst_n 0 pwl(0 0 20n 0 20.1n {vdd})
 * The sleeps are short because nothing in the logic counts through sleep (the
 * LFSR holds), so only run falling before the wake edge matters. The post
 * script checks that it did.
-vsleep sleep 0 pwl(0 0 201n 0 201.1n {vdd} 453.6n {vdd} 453.7n 0
-+ 639n 0 639.1n {vdd} 891.1n {vdd} 891.2n 0)
+vsleep sleep 0 pwl(0 0 190n 0 190.1n {vdd} 303.6n {vdd} 303.7n 0
++ 483.6n 0 483.7n {vdd} 603.6n {vdd} 603.7n 0)
 
 * uic, because ngspice finds no operating point for the whole top. The step
 * limit of half a clock period lets the sleep stretches go fast.
-.tran 0.390625n 1.0775u 0 3.125n uic
+.tran 0.390625n 790n 0 3.125n uic
 .control
 * ngspice cuts trtol to 1 once XSPICE devices are present; keep the analog default
 set xtrtol=7

@@ -123,8 +123,11 @@ Second review
        the other joins at its own cycle 0. The model's correction test with a
        wake-locked echo comes with the model.
      - RTL wake test (both leads occur, each first code follows its own
-       sampling edge); wake bench prints the leads. Model part: not built
-       yet (pending row ``model``)
+       sampling edge); wake bench prints the leads. The model runs the
+       correction through wake-locked echoes (``wake_locked_echo`` in
+       model/correction.py, with a test). With the lead drawn at random the
+       estimate still wanders by about sqrt(burst length / 2 window); the
+       datasheet lists what that costs as a known limit
    * - 2
      - No check tied the logic's output delays to the DAC's settling time or
        to the arm timing. A 2 ns clock-to-move delay at the slow corner would
@@ -139,9 +142,10 @@ Second review
        phase drivers' own clock, whose falling edge reaches the reset gate
        0.09 to 0.12 ns after the pin (phase drivers alone, typical models,
        1.08 to 1.32 V and -20 to 85 C).
-     - converter and wake benches (0.6 ns on every bridge). Flow part: not
-       built yet (pending row ``flow``), where the window becomes the
-       constraint
+     - converter and wake benches (0.6 ns on every bridge), and the flow's
+       constraints (flow/drytwin_ctrl.sdc), where the window is timed at the
+       slow and fast corners. The routed logic does not meet it yet (pending
+       rows flow_setup_slack and flow_hold_slack)
    * - 3
      - The model left out sampler distortion and reference error, so with
        0.82 mV of comparator noise it would report 54.0 dB where the full
@@ -150,7 +154,12 @@ Second review
      - The model must take the sampler's measured nonlinearity for each pn
        value (track_hold bench) and the reference error at each decision
        (converter bench, which prints it) from block runs at the same corner.
-     - not built yet (pending row ``model``, which states the rule)
+     - the model bench: its block runs give each channel's sampler gain,
+       pedestal, second-order term and instant for each pn value (static, at
+       0 V and 0.5 V either side), and its codes run gives the reference span
+       error at each decision. The part of the sampler's distortion that
+       grows with frequency is not in the model; the track-and-hold bench
+       judges it
 
 Review of the first circuits
 ----------------------------

@@ -7,7 +7,7 @@ import numpy as np
 from model.capture import check_interleaving, decode_codes, read_capture, read_figure
 from model.spectrum import tone_metrics
 
-SKIPPED = 4
+SKIPPED = 2
 CLOCK_PERIOD = 6.25e-9
 LSB_PER_VOLT = 512 / 0.8
 
@@ -38,7 +38,7 @@ def reference_errors(capture, nominal, channel, vdd):
 
 
 def kept_codes(capture, vdd, count):
-    """The count interleaved codes after the first four, as (time, code, channel, pn)."""
+    """The count interleaved codes after the first SKIPPED, as (time, code, channel, pn)."""
     codes = decode_codes(capture, vdd)
     if len(codes) < SKIPPED + count:
         raise ValueError(f"only {len(codes)} codes, need {SKIPPED + count}")
@@ -48,7 +48,7 @@ def kept_codes(capture, vdd, count):
 
 
 def record(capture, vdd, count):
-    """The count interleaved codes after the first four, as floats."""
+    """The count interleaved codes after the first SKIPPED, as floats."""
     return np.array([code for _, code, _, _ in kept_codes(capture, vdd, count)], dtype=float)
 
 

@@ -79,6 +79,9 @@ layout/drytwin_core.py draws the core with klayout.db and IHP's PCells, one devi
 | `make wake-mismatch` | the wake bench on fixed-seed mismatch samples, both pn orders; writes doc/wake_mismatch.md (not part of CI) |
 | `make converter-long` | the converter's 128-code record at typical; writes doc/converter_long.md (not part of CI) |
 | `make settings-check` | the converter bench at typical under the project's integration settings and under reltol 1e-4 with gear on separate DAC plates; writes doc/settings_check.md (about two CPU hours, not part of CI) |
+| `signoff sim signoff/drytwin.toml model --corner typical` | the model bench at one corner and its mismatch samples: block runs and DC codes of the extracted top, then the model with its background correction |
+| `make flow`, `make -s flow-bench` | the control logic through the stock OpenROAD flow for sg13g2 under build/flow, and its route violations and worst slacks at the slow and fast corners |
+| `make datasheet-curves` | the datasheet's curves in doc/ and its table of the correction's limits, from the run folders named by MODEL_RUN and WAKE_RUN |
 
 The tools are those of the machine image: ngspice 45 with the IHP SG13G2 PDK under `$PDK_ROOT`, Verilator (through ngspice's vlnggen and d_cosim), Icarus Verilog, Yosys, KLayout's Python module under `$PYTHON_EXE` for the layout script, Magic and Netgen (called by signoff), Python 3 with the packages in requirements.txt, and `signoff`, the project's sign-off command. `signoff run` judges every row of the specification from the benches listed in signoff/drytwin.toml, and the drawn core's DRC, LVS, extraction and its own row from signoff/core.toml; its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending, which CI prints.
 
@@ -90,7 +93,8 @@ The tools are those of the machine image: ngspice 45 with the IHP SG13G2 PDK und
 | rtl/ | the control logic in SystemVerilog and its cosimulation wrapper |
 | benches/ | plain ngspice decks, one a row, the shared converter harness, the overstress bench and the crossed-corners configuration |
 | layout/ | the layout script of the core, the finger merge of its extracted netlist, and the picture script |
-| model/ | the measurement code of the benches (spectrum, captures, converter, track-and-hold, wake, settings check, overstress, crossed corners) |
+| model/ | the behavioural model (adc.py) and its background correction (correction.py), the model bench (bench.py, blocks.py), the measurement code of the other benches (spectrum, captures, converter, track-and-hold, wake, settings check, overstress, crossed corners) and the datasheet's curves |
+| flow/ | the script, configuration and constraints that take the control logic through the stock OpenROAD flow |
 | tests/ | pytest tests of the measurement code, an AC check of the DAC's merged plates, the logic's self-checking testbench, a small cosimulation deck, the planted faults, and in tests/cases the separate-plate DAC of the settings check |
 | signoff/ | the sign-off configurations of the converter and of the drawn core, their locked limits and the pending list |
-| doc/ | the design review table, the design notes, bench run times and the records of the make targets |
+| doc/ | the datasheet, the design review table, the design notes, bench run times and the records of the make targets |

@@ -121,3 +121,42 @@ In the CI run of commit 640b788 the short_input_pair fault no longer failed comp
 
 ## Merged fingers read a faster comparator
 In a trial where signoff/core.toml simulated the merged netlist, core_comparator_decision read 1.54 ns at slow against 1.63 ns on Magic's netlist with every finger a device of its own, and its bench took 161 s against 244 s. The junction areas and perimeters are summed, so the difference lies in how the kit's model treats ng fingers against separate devices; it has not been traced further. core.toml keeps Magic's netlist, because `signoff extract` on a configuration that names its own `extracted` netlist returns that netlist, so `make extracted` would read its own output, and on a clean clone it would find none.
+
+## Model bench: first sample after power-up
+In the first trial of the model's block runs, the first sample after the comparator ramp read -94 mV on a rising ramp through 0 V where every later frame read -57 mV, so its instant lay about 150 ps later. The boosters charge only in their first hold, so the first sample after power-up is taken by uncharged switches. The block deck now spends one frame warming them up before the frames it measures. The codes deck first kept each channel's first code, because at typical, sample 1, those equalled the later codes of the same level and pn. At fast, sample 1, channel B's first code (at -0.4211 V) then read 2 LSB below the model while every other code agreed within 1 LSB, so the codes deck now drops each channel's first code too.
+
+## Model bench: comparator ramp under the crossed pair
+The first block deck ran its comparator ramp at the end, after the pn 1 frames, so the chopper was crossed and the comparators saw the input inverted. Channel A's threshold came out with the wrong sign against its DC codes, and channel B's never turned inside the ramp. The ramp now runs first, with pn 0 on both channels.
+
+## Model bench: mismatch of two decks
+The kit draws each device's mismatch in the order the netlist is expanded, so two decks agree on a sample's mismatch only if they expand the same devices in the same order. Both model decks put drytwin_top first and add only sources, passive parts or later instances. At typical, sample 1, channel A's comparator threshold read +3.68 mV in the block deck, and its DC codes at +0.3137 V (716 with pn 0, 720 with pn 1) imply about +3 mV.
+
+## Model bench needs its own spiceinit
+The model bench's command runs ngspice itself, and its first run found no PSP model ('Unknown model type psp103va'), because signoff's .spiceinit, which loads the kit's OSDI models, lies in signoff's own folder. The command now writes a .spiceinit into its run folder with the kit's four OSDI models and one thread.
+
+## Core comparator bench time step
+The core comparator bench took 244 s, most of it because its .tran step of 5 ps also capped the time step over its 62 ns. With a 50 ps step it read 1.6296 ns at slow against 1.63 ns before, in 46 s (`signoff sim signoff/core.toml comparator --corner slow`, by hand).
+
+## Gain matching on wake-locked echoes
+With the lead channel drawn at random at each wake, an echo that sits at the same samples of every burst still moves the blind gain estimate. Its power falls on both channels equally only on average, so the estimate wanders by about the square root of the burst length over twice the averaging window, 0.14% rms for 64-sample bursts and 2^24 samples a channel. With the parameters of the model bench's run at slow, mismatch sample 1, 524,288 bursts of one 1 Vpp echo left a gain error of 0.35%, and a 9.30 MHz tone converted afterwards read 52.9 dB SNDR and 55.1 dB SFDR (model, `correction.wake_locked_echo`, run by hand). A longer window or a lead that alternates at each wake would bound it better; neither is built, and the datasheet lists the case as a known limit.
+
+## Pedestal of the straight and crossed pairs
+The correction takes out what flips with pn, so a difference between the pedestals of a channel's straight and crossed pairs stays in its codes as half that difference of plain DC. Two channels with different remainders then give a spur at fs/2. The model holds each pedestal per pn value, so its SNDR includes this; nothing corrects it.
+
+## Offset estimate at exactly 0 V
+With a noiseless comparator, a 0 V input sits on a decision threshold and the dechopped codes alternate between 511 and 512, so the offset estimate reads -0.5 LSB. Any comparator noise removes it, so the model's known-limit cases run with noise.
+
+## Logic timing through the stock flow
+The first routed logic met routing (no violations) but missed setup by 0.250 ns at the slow corner and hold by 0.019 ns at the fast corner, against the logic's pin window (outputs 0.2 to 0.6 ns after the falling clk edge, dec settled 0.3 ns before it, 5% derate). The 36 DAC move flops take the decision, and synthesis put dec four gates deep ahead of them (0.67 ns at slow). The SAR now decodes the bit select one edge early and keeps each move flop's next state as one gate in its own module (drytwin_move, kept whole in synthesis because ABC rebuilt the logic behind a kept net), and the code is read from a copy of m1 taken one edge later. A lockstep testbench (a scratch file, not kept) compared every output of the old and new logic after each edge over 800,000 checks with no mismatch, and the Icarus testbench and the cosimulation test pass as before. The dec paths then meet setup by 0.011 ns. What is left is the output window itself: every port flop gets one clock delay cell chosen from a ladder, and the library's steps (buf_4 at 0.14 ns slow and 0.07 ns fast, dlygate4sd1 at 0.24 and 0.11 ns) are coarser than the window, which the derate on the whole clock latency narrows by about 0.07 ns at slow and 0.03 ns at fast. Five attempts, each a clean `make -s flow-bench`: -0.344/-0.017 ns (decode only), -0.027/-0.004, -0.026/-0.010, -0.036/-0.009 and -0.024/-0.009 ns (setup/hold), the last left in place. A shorter clock tree would widen every window by about 20 ps a 0.1 ns.
+
+## Stock flow traps met
+The stock flow sources POST_CTS_TCL inside a procedure, so the script's shared variables are qualified with ::. A second buffer inserted on a net that insert_buffer had just made left the parasitics inconsistent (EST-0104), so each flop gets exactly one clock cell, changed later only by replace_cell. insert_buffer -load_pins crashed, as did restructure -target timing. The stock input buffers took half of dec's 0.3 ns, so the ports are left unbuffered. A relative PYTHON_EXE on the make command line reaches the stock flow's own make and breaks its synthesis, so the flow runs with an absolute one.
+
+## Model bench: time step of the block runs
+With the block deck's output step raised from 0.5 to 1 ns, which in ngspice also caps the time step, channel A's held value on a pn 1 frame at slow, mismatch sample 3, moved by 1.1 mV. The pedestal of the crossed pair read -0.73 mV against -0.18 mV, the fit took the difference for a second-order term (-4.8e-3/V against -0.8e-3/V), and the model's SFDR at that sample fell from 74.6 to 61.5 dB with a spur at 8.6 MHz. Whether pn changed at the track's own edge or 12 ns ahead moved the held values by no more than 0.03 mV at 0.5 ns. Against a 0.25 ns step, the 0.5 ns runs still differed by up to 0.8 mV, and the 0.25 ns run took no more CPU time (197 s against 202 s alone), so the block deck now uses 0.25 ns.
+
+## Model bench: comparator threshold resolution
+The comparator's threshold is taken between the two staircase levels around its first decision of 1. With a uniform ramp of 1.5 mV a decision, channel B's threshold at fast, mismatch sample 3, read 5.18 mV in one run and 3.68 mV in another after a change of time step, because it lies close to a step, and B's DC code then differed from the model by 2 LSB against a limit of 1.5. The staircase now steps by 1 mV between -4.5 and +4.5 mV, where most thresholds lie, and by 2 to 3 mV out to 12 mV, with the same 16 decisions.
+
+## Model agreement, three attempts
+model_agreement allows 1.5 LSB between the model's and the transistors' DC codes. The first model bench read 2 LSB at fast on mismatch samples 1 and 3, on channel B's first code after reset; dropping each channel's first code brought fast to 1 LSB. Separate steps for the up and down moves of the DAC (they differ by 0.05% at most) changed no code. With the 0.25 ns step of the block runs, fast sample 3 read 2 LSB again (B at -0.4211 V: transistors 236, model 238), and the finer staircase left it there, because B's threshold lies between 4.5 and 6.5 mV, in the staircase's coarse part. Every other corner and sample reads 1 LSB or less (model bench by hand, every corner, three samples each). The row stands in signoff/pending.
