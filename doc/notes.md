@@ -138,7 +138,7 @@ The model bench's command runs ngspice itself, and its first run found no PSP mo
 The core comparator bench took 244 s, most of it because its .tran step of 5 ps also capped the time step over its 62 ns. With a 50 ps step it read 1.6296 ns at slow against 1.63 ns before, in 46 s (`signoff sim signoff/core.toml comparator --corner slow`, by hand).
 
 ## Gain matching on wake-locked echoes
-With the lead channel drawn at random at each wake, an echo that sits at the same samples of every burst still moves the blind gain estimate. Its power falls on both channels equally only on average, so the estimate wanders by about the square root of the burst length over twice the averaging window, 0.14% rms for 64-sample bursts and 2^24 samples a channel. With the parameters of the model bench's run at slow, mismatch sample 1, 524,288 bursts of one 1 Vpp echo left a gain error of 0.35%, and a 9.30 MHz tone converted afterwards read 52.9 dB SNDR and 55.1 dB SFDR (model, `correction.wake_locked_echo`, run by hand). A longer window or a lead that alternates at each wake would bound it better; neither is built, and the datasheet lists the case as a known limit.
+With the lead channel drawn at random at each wake, an echo that sits at the same samples of every burst still moves the blind gain estimate. Its power falls on both channels equally only on average, so the estimate wanders by about the square root of the burst length over twice the averaging window, 0.14% rms for 64-sample bursts and 2^24 samples a channel. With the parameters from a run by hand of an earlier version of the model bench at slow, mismatch sample 1, 524,288 bursts of one 1 Vpp echo left a gain error of 0.35%, and a 9.30 MHz tone converted afterwards read 52.9 dB SNDR and 55.1 dB SFDR (model, `correction.wake_locked_echo`, run by hand). With the parameters of the CI run's model bench at typical, sample 1 (commit a0574a6), the same case read 58.1 dB SNDR and 71.7 dB SFDR (`make datasheet-curves`), so the cost depends on the channels' own mismatch. A longer window or a lead that alternates at each wake would bound it better; neither is built, and the datasheet lists the case as a known limit.
 
 ## Pedestal of the straight and crossed pairs
 The correction takes out what flips with pn, so a difference between the pedestals of a channel's straight and crossed pairs stays in its codes as half that difference of plain DC. Two channels with different remainders then give a spur at fs/2. The model holds each pedestal per pn value, so its SNDR includes this; nothing corrects it.
@@ -160,3 +160,6 @@ The comparator's threshold is taken between the two staircase levels around its 
 
 ## Model agreement, three attempts
 model_agreement allows 1.5 LSB between the model's and the transistors' DC codes. The first model bench read 2 LSB at fast on mismatch samples 1 and 3, on channel B's first code after reset; dropping each channel's first code brought fast to 1 LSB. Separate steps for the up and down moves of the DAC (they differ by 0.05% at most) changed no code. With the 0.25 ns step of the block runs, fast sample 3 read 2 LSB again (B at -0.4211 V: transistors 236, model 238), and the finer staircase left it there, because B's threshold lies between 4.5 and 6.5 mV, in the staircase's coarse part. Every other corner and sample reads 1 LSB or less (model bench by hand, every corner, three samples each). The row stands in signoff/pending.
+
+## A cheaper skew bench not taken
+The 60 skew runs take about 8,500 CPU seconds, the largest share of CI. The same bench with 75 ns frames (B 37.5 ns after A, each track still 28.1 ns long and armed 3.1 ns ahead of its edge) cost 70% as much. Against the present bench it read within 0.24 ps at typical without mismatch, but up to 1.7 ps apart on single figures at slow and on mismatch samples, and slow sample 1 went from 9.53 to 10.26 ps. Changing only the clock's edges from 100 to 101 ps moved the present bench's figures by up to 1.3 ps, so part of that is the bench's own repeatability, but the frames also put B 37.5 ns after A where the converter has 50 ns. Frames of 50 ns, with B half a frame behind, made each channel track while the other sampled and read 8.35 ps against 0.38 ps. A shorter warm-up at the start saved nothing measurable. The bench is unchanged.

@@ -1,0 +1,96 @@
+# Drytwin datasheet
+
+Drytwin is a 10-bit, 20 MS/s analog-to-digital converter for IHP SG13G2, built from two 10 MS/s SAR channels (A and B) that sample a shared differential input in turn. Each channel samples through bootstrapped switches, and a pseudo-random bit (pn) picks the straight or the crossed switch pair for every sample. The logic undoes that sign in the code, so each channel's offset appears in its codes multiplied by pn. A background correction outside the macro takes out the offsets and matches the channels' gains. The converter is made for a burst-mode time-of-flight sensor that sleeps between bursts, so its first code after a wake is good.
+
+The macro is the drawn core (both samplers, both comparators, the phase drivers), four capacitive DAC sides with their reference decoupling, and the control logic drytwin_ctrl in SystemVerilog. The correction is a model in model/correction.py; it is not in the logic yet. The drawn core measures 373.7 by 76.9 um (28,731 um2); doc/layout_core.png shows it, with channel A mirrored from channel B about the phase drivers.
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| inp, inn | in | Differential input, common mode 0.6 V, 1.4 Vpp differential at the test level |
+| clk | in | Bit clock, 160 MHz |
+| rst_n | in | Asynchronous reset, active low |
+| sleep | in | Sleep request, asynchronous |
+| vrefp_a, vrefn_a, vrefp_b, vrefn_b | in | References of each channel, 1.0 V and 0.2 V, each with its own decoupling on chip |
+| vdda, vss | supply | 1.08 to 1.32 V, -20 to 85 C |
+| dout[9:0] | out | Code of the last sample, dechopped but not corrected |
+| dout_pn | out | The pn bit of that sample |
+| dout_ch | out | Its channel (0 for A, 1 for B) |
+| dout_valid | out | High for one clock cycle with each code |
+
+The full scale is 2 (vrefp - vrefn) = 1.6 Vpp differential by design, so an LSB is 1.5625 mV. The gain error section below gives the measured full scale.
+
+## Timing
+
+Each channel runs a frame of 16 clock cycles (100 ns), and B runs eight cycles behind A, so a code leaves every 50 ns.
+
+| Cycles of a channel's frame | What happens |
+|---|---|
+| 0 to 3 | Track. The chosen switch pair follows the input. |
+| Rising clk edge at the start of cycle 4 | Sampling edge |
+| 5 to 14 | Ten decisions, one a cycle, each followed by a DAC move at the falling clk edge |
+| 15 | The code is registered and sent, the DAC is reset and the next pn is set |
+
+The logic's outputs change 0.2 to 0.6 ns after the falling clk edge, and the comparator decisions are settled 0.3 ns before the falling edge that takes them. These are the constraints of the logic's place-and-route (flow/).
+
+## Sleep and wake
+
+Raise sleep to stop the converter. Each channel finishes the frame in progress, then run falls, the clock is gated at its first stage, every switch is off and the DAC drivers hold their reset state. Nothing is biased, so the sleep current is leakage alone. Lower sleep to wake up. After the two-flop synchroniser one channel, picked by a bit of the PN source, starts at its cycle 0 and the other joins at its own cycle 0, eight cycles later. The lead channel's first code is out within about 119 ns of the wake edge and the other's within 169 ns. Each channel's first sample after a wake reuses the pn of its last sample before sleep, so a DC input gives the same code across a sleep. The PN source and the correction's estimates are kept through sleep, so there is no new warm-up after a wake.
+
+doc/wake_codes.png shows the codes of both channels around the wake bench's two wakes (CI run of commit a0574a6, typical, drawn by `make datasheet-curves`). A leads at the first wake and B at the second, and every code reads 718 for the +0.3137 V input.
+
+## Results
+
+The figures come from the CI run of commit a0574a6 on 2026-12-21, on the extracted core with the DAC on its schematic, at typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -20 C) and fast (ff, 1.32 V, 85 C). The source column says whether a figure comes from the model, from a transistor bench of the whole converter, or from a block's own bench.
+
+| Quantity | Condition | Typical | Worst | Limit | Source |
+|---|---|---|---|---|---|
+| SNDR after correction | 9.30 MHz, 1.4 Vpp, 3 mismatch samples a corner | 59.4 to 59.8 dB | 56.9 dB (slow) | at least 54 dB | model |
+| SFDR after correction | same | 71.8 to 80.5 dB | 68.4 dB (slow) | at least 68 dB (stretch) | model |
+| SNDR before correction | 9.0625 MHz, 1.4 Vpp, 64 codes | 60.2 dB | 59.8 dB (slow) | at least 56 dB typical, 54 dB every corner | transistors, converter bench |
+| SFDR before correction | same | 69.1 dB | 66.9 dB (slow) | | transistors, converter bench |
+| Power | 20 MS/s, analog and reference supplies | 211 uW | 265 uW (fast) | at most 400 uW | transistors, converter bench |
+| First code after wake | lead channel / other channel | 119 / 169 ns | 169 ns | at most 200 ns | transistors, wake bench |
+| Code error across a sleep | DC input | 0 LSB | 0 LSB | at most 4 LSB | transistors, wake bench |
+| Sleep current | 85 C | 3.5 uA | 13.8 uA (fast) | at most 1 uA (stretch, unmet) | transistors, sleep bench |
+| Sampling skew between the channels | every pn pair, 20 mismatch samples a corner | 6.9 ps worst | 13.5 ps (slow) | at most 10 ps (unmet) | extracted core, skew bench |
+| Track-and-hold SFDR | 9.3 MHz, one channel, worse pn value | 90.3 dB | 79.8 dB (slow) | at least 64 dB | extracted core, track_hold bench |
+| Comparator decision | 1 mV, slow | | 1.27 ns | at most 2 ns | extracted comparator |
+| Comparator offset | sigma of 30 samples | 2.67 mV | | at most 6 mV | extracted comparator |
+| Comparator noise | input-referred, an estimate from .noise | 214 uV rms | 265 uV rms (fast) | at most 0.4 mV | schematic input pair, model bench |
+| Model against transistors | DC codes of either channel | 1 LSB | 2 LSB (fast, sample 3) | at most 1.5 LSB (unmet at one sample) | model bench |
+
+The skew, the model's agreement at one sample and the sleep current miss their limits; signoff/pending gives each with its reason.
+
+## Gain error
+
+The top plate's own parasitic capacitance (switch junctions, comparator input, routes) attenuates every DAC step, so the codes have a gain error that is common to both channels. The model bench measures the step of bit 8 on the transistors: 388.5 mV at typical, 389.4 mV at slow and 387.4 mV at fast, against 400.8 mV for the drawn plates alone. The full scale of the code is therefore about 1.55 Vpp instead of 1.6 Vpp, a gain of about 1.03 codes for an ideal code (for example, +0.3137 V reads 718 in the wake bench against an ideal 712.8). The background correction matches the two channels to each other and leaves this common gain; a system that needs absolute gain calibrates it once.
+
+## Background correction
+
+The correction works on dout, dout_pn and dout_ch. For each channel it keeps the running mean of the pn sign (+1 for pn 0, -1 for pn 1) times the centred code, which converges to the channel's offset because the input is not correlated with pn, and removes the pn sign times that estimate from each code. It then scales B's offset-corrected codes by the square root of the ratio of A's to B's running power. This follows the chopped offset calibration and the blind gain estimate of "An Introduction to High Sample Rate Nyquist Analog-to-Digital Converters" (Sections V-A and V-B, the chopping sequence in the lower half of Fig. 16 and the gain estimate of Eq. 10).
+
+The offset estimate errs by the signal's rms over the square root of the samples averaged, about 0.08 LSB at 1.4 Vpp after 2^24 samples a channel (1.7 s of running at 20 MS/s). The model warms the correction up over 2^24 samples a channel before it measures, and keeps both estimates across sleep, so a sensor that bursts briefly reaches that convergence over the sum of its bursts.
+
+doc/model_convergence.png shows both estimates settling on the model bench's 9.30 MHz tone, with the parameters of the CI run's model bench at typical, sample 1. Both settle within about 10^6 samples a channel (0.1 s of running at 20 MS/s); the gain estimate then stays about 0.02% from the factor that matches the channels. doc/model_spectra.png shows a record of 4096 codes of the same model before correction (SNDR 47.0 dB, the chopped offsets spread as noise) and after it (59.6 dB). The spur left at 1.4 MHz is the sampler's second harmonic folded about fs; it does not flip with pn, so the correction does not touch it. Both pictures are drawn by `make datasheet-curves` from that run's folder.
+
+### Known limits
+
+Blind gain matching takes any difference between the two channels' signal power for a gain difference, so it needs an input whose power is the same on even and odd samples over the averaging window ("An Introduction to High Sample Rate Nyquist Analog-to-Digital Converters", Section V-F). Two cases break that, and the model shows both (model/correction.py). The table is made by `make datasheet-curves` from the CI run's model bench at typical, sample 1.
+
+| Case | Gain factor on B | Factor that matches | SNDR after | SFDR after |
+|---|---|---|---|---|
+| echo locked to the wake, lead drawn at random, 524,288 bursts of 64 | 0.9992 | 0.9995 | 58.1 dB | 71.7 dB |
+| echo locked to the wake, A always leading, 4,000 bursts of 64 | 15.8902 | 0.9995 | 1.1 dB | 1.1 dB |
+| tone at fs/4, phase 60 degrees | 1.7023 | 0.9995 | 11.7 dB | 11.7 dB |
+
+A sensor whose bursts hold only an echo at a fixed delay after each wake is the first case. Because the logic draws the lead channel at random at each wake, the echo's power falls on both channels alike on average, and the estimate only wanders, by about the square root of the burst length over twice the window (0.14% rms for bursts of 64 samples). How much that costs depends on the channels' own mismatch: with the parameters of an earlier model bench run at slow the same case read 52.9 dB, below the 54 dB of the specification. Had the logic always started with A, the estimate would have run away (second row). A tone at fs/4 with a fixed phase puts different powers on the two channels for ever, and the estimate goes wrong by |tan(phase)| (third row). The estimates should only be updated on inputs that are busy on both channels, for example on the bursts' noise and not on a lone echo; the model does not do this yet.
+
+## Model
+
+The model (model/adc.py) converts each sample the way the transistors do. For each channel and pn value it holds the sampler's gain, pedestal, second-order term and sampling instant. It adds kT/C noise from the DAC's plate count and the comparator's threshold and noise, and it makes the ten decisions with the DAC steps read from the netlist's plate counts, scaled to the measured step of bit 8 (separately for up and down moves), and with the reference span error measured at each decision. The comparator noise is an estimate from .noise on the input pair, because ngspice's devices are silent in a transient run.
+
+The model bench (`signoff sim signoff/drytwin.toml model`) takes these parameters from its own short runs of the extracted top at the corner and mismatch sample it runs at. A block run tracks a staircase to find each comparator's threshold, then samples rising and falling ramps through 0 V and through 0.5 V either side with each pn value, and moves bit 8 down and up. A codes run then lets the logic convert two DC levels, +0.6137 V on channel A and -0.4211 V on channel B, after dropping each channel's first code, and the bench reports the largest difference between those codes and the model's as dc_error_lsb. Both runs put drytwin_top first in the netlist, so the kit draws the same mismatch for its devices in both.
+
+The model's sampler nonlinearity is the static part, from held values at 0 V and 0.5 V either side. The part that grows with frequency is not in the model; the track-and-hold bench measures it (its SFDR is in the results table).
