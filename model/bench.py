@@ -5,7 +5,6 @@ import os
 import re
 import subprocess
 import sys
-import time
 from dataclasses import asdict
 from pathlib import Path
 
@@ -77,12 +76,10 @@ def write_spiceinit(run_dir):
 def simulate(deck_path, run_dir):
     """Run one deck in batch; any ngspice error or a short run fails."""
     log_path = Path(run_dir) / (deck_path.stem + ".log")
-    start = time.process_time()
     with open(log_path, "w") as log:
         status = subprocess.run(["ngspice", "-b", deck_path.name], cwd=run_dir,
                                 stdout=log, stderr=subprocess.STDOUT).returncode
     text = log_path.read_text(errors="replace")
-    used = time.process_time() - start
     if status != 0:
         raise SimulationError(f"{deck_path.name}: ngspice exited with {status}")
     for pattern in (r"(?im)^\s*error", r"(?i)timestep too small", r"(?i)failed", r"(?i)simulation interrupted"):
@@ -110,7 +107,7 @@ def comparator_noise(run_dir, header, netlist):
 
 
 def ktc_noise(plates, temperature):
-    """Differential kT/C of one channel, both sides' plates counted, routes left out."""
+    """Differential kT/C of one channel, whose two sides each hold one DAC's plates; routes left out."""
     side = sum(plates.values()) * PLATE_FARAD
     return float(np.sqrt(2.0 * BOLTZMANN * (temperature + 273.15) / side))
 
@@ -144,22 +141,27 @@ def dc_error(channels, codes):
     return max(abs(code - model) for *_, code, model in rows), rows
 
 
-def dac_main():
-    """The model with the netlist's DAC and otherwise nominal blocks, without transistor runs."""
-    settings = environment()
+def common_parts(settings):
+    """Run folder, the DAC's plates, and the comparator's and sampling noise, as both benches take them."""
     run_dir = Path(settings["SIGNOFF_DIR"])
-    span = float(settings["SIGNOFF_VREFP"]) - float(settings["SIGNOFF_VREFN"])
     write_spiceinit(run_dir)
-
     plates = blocks.dac_plates(Path(settings["SIGNOFF_NETLIST"]).read_text())
     noise = comparator_noise(run_dir, settings["SIGNOFF_HEADER"], settings["SIGNOFF_NETLIST"])
     ktc = ktc_noise(plates, float(settings["SIGNOFF_TEMP"]))
-    steps = blocks.drawn_dac_steps(plates, span)
-    nominal = adc.nominal_channel(dac_steps_v=tuple(steps), ktc_noise_v=ktc, comparator_noise_v=noise)
+    print(f"comparator noise {noise * 1e6:.0f} uV rms (an estimate from .noise), kT/C {ktc * 1e6:.0f} uV rms")
+    return run_dir, plates, noise, ktc
+
+
+def dac_main():
+    """The model with the netlist's DAC and otherwise nominal blocks, without transistor runs."""
+    settings = environment()
+    span = float(settings["SIGNOFF_VREFP"]) - float(settings["SIGNOFF_VREFN"])
+    run_dir, plates, noise, ktc = common_parts(settings)
     print("plates of each bit (vrefp half, vrefn half): "
           + ", ".join(f"{bit}: {plates[('p', bit)]}/{plates[('n', bit)]}" for bit in range(blocks.DAC_BITS)))
-    print(f"comparator noise {noise * 1e6:.0f} uV rms (an estimate from .noise), kT/C {ktc * 1e6:.0f} uV rms")
 
+    steps = blocks.drawn_dac_steps(plates, span)
+    nominal = adc.nominal_channel(dac_steps_v=tuple(steps), ktc_noise_v=ktc, comparator_noise_v=noise)
     figures = correction.measure(nominal, nominal, seed=int(os.environ.get("SIGNOFF_SEED") or 0))
     print(f"sndr_db = {figures['sndr_db']:.3f}")
     print(f"sfdr_db = {figures['sfdr_db']:.3f}")
@@ -168,13 +170,9 @@ def dac_main():
 
 def main():
     settings = environment()
-    run_dir = Path(settings["SIGNOFF_DIR"])
     vdd = float(settings["SIGNOFF_VDD"])
     span = float(settings["SIGNOFF_VREFP"]) - float(settings["SIGNOFF_VREFN"])
-    write_spiceinit(run_dir)
-
-    netlist_text = Path(settings["SIGNOFF_NETLIST"]).read_text()
-    plates = blocks.dac_plates(netlist_text)
+    run_dir, plates, noise, ktc = common_parts(settings)
 
     block_log = simulate(write_deck("benches/model_blocks.sp", run_dir,
                                     settings["SIGNOFF_HEADER"], settings["SIGNOFF_NETLIST"]), run_dir)
@@ -187,8 +185,6 @@ def main():
     codes = blocks.transistor_codes(capture, vdd, skipped=1)
     references = {channel: blocks.reference_errors(capture, channel, vdd, span) for channel in "ab"}
 
-    noise = comparator_noise(run_dir, settings["SIGNOFF_HEADER"], settings["SIGNOFF_NETLIST"])
-    ktc = ktc_noise(plates, float(settings["SIGNOFF_TEMP"]))
     channels = {name: channel(measured[name], blocks.dac_steps(plates, measured[name]["step8"]),
                               blocks.dac_steps(plates, measured[name]["step8_up"]),
                               references[name], ktc, noise) for name in "ab"}
@@ -203,7 +199,6 @@ def main():
               f"{measured[name]['step8_up'] * 1e3:.2f} mV up, "
               + ", ".join(f"pn {pn} gain {sampler[pn]['gain']:.4f} pedestal {sampler[pn]['offset_v'] * 1e3:.3f} mV "
                           f"skew {sampler[pn]['skew_s'] * 1e12:.1f} ps" for pn in (0, 1)))
-    print(f"comparator noise {noise * 1e6:.0f} uV rms (an estimate from .noise), kT/C {ktc * 1e6:.0f} uV rms")
 
     figures = correction.measure(channels["a"], channels["b"], seed=int(os.environ.get("SIGNOFF_SEED") or 0))
     print(f"before correction: sndr {figures['sndr_before_db']:.2f} dB, sfdr {figures['sfdr_before_db']:.2f} dB")
