@@ -35,13 +35,18 @@ def dac_plates(netlist_text):
     return plates
 
 
-def dac_steps(plates, step8):
-    """Differential top-plate step of each bit's move, scaled to the measured bit-8 step.
+def bit_weights(plates):
+    """Plates each bit's move switches.
 
     An m1 move switches one side's vrefp half and the other side's vrefn half,
     and an m0 move the two others, so either way a bit weighs both its halves.
     """
-    weights = np.array([plates[("p", bit)] + plates[("n", bit)] for bit in range(DAC_BITS)], float)
+    return np.array([plates[("p", bit)] + plates[("n", bit)] for bit in range(DAC_BITS)], float)
+
+
+def dac_steps(plates, step8):
+    """Differential top-plate step of each bit's move, scaled to the measured bit-8 step."""
+    weights = bit_weights(plates)
     if step8 <= 0.0:
         raise ValueError(f"bit 8 moved the held difference the wrong way ({step8:.4g} V)")
     return step8 * weights / weights[8]
@@ -49,7 +54,7 @@ def dac_steps(plates, step8):
 
 def drawn_dac_steps(plates, span):
     """Differential steps of the drawn plate counts alone, with no parasitic on the top plates."""
-    weights = np.array([plates[("p", bit)] + plates[("n", bit)] for bit in range(DAC_BITS)], float)
+    weights = bit_weights(plates)
     return span * weights / weights.sum()
 
 
@@ -89,11 +94,9 @@ def comparator_threshold(values, channel):
 def block_values(log_text):
     names = [f"held_{c}{k}" for c in "ab" for k in range(1, 9)]
     names += [f"moved_{c}{k}" for c in "ab" for k in (3, 7)]
-    names += [f"{what}_{c}" for c in "ab" for what in ("above", "below", "first_edge")]
-    values = {}
-    for name in names:
-        key = name if not name.startswith("first_edge") else name + "_ns"
-        values[key] = read_figure(log_text, key)
+    names += [f"{what}_{c}" for c in "ab" for what in ("above", "below")]
+    names += [f"first_edge_{c}_ns" for c in "ab"]
+    values = {name: read_figure(log_text, name) for name in names}
     if not all(np.isfinite(list(values.values()))):
         raise ValueError("a block figure is not finite")
     return values
