@@ -10,6 +10,10 @@ from model.spectrum import tone_metrics
 
 MID_CODE = (adc.CODES - 1) / 2.0
 WINDOW = 1 << 24
+
+# corrected codes carry two bits below the converter's LSB
+FRACTION_BITS = 2
+CORRECTED_CODES = adc.CODES << FRACTION_BITS
 CHUNK = 1 << 18
 
 RECORD = 4096
@@ -52,10 +56,9 @@ def gain_factor(state):
 
 
 def update(estimate, chopped, squares, window):
-    # Both follow the LMS form of Eq. 10 (Section V-B), x <- x - mu (x - y),
-    # with mu one over the samples seen, capped at the window. An estimate is
-    # then a plain mean until the window fills and an exponential average
-    # after it.
+    # Each integrator steps by one over the samples seen, capped at the
+    # window, so an estimate is a plain mean until the window fills and an
+    # exponential average after it.
     seen = chopped.size
     if seen == 0:
         return estimate
@@ -89,9 +92,12 @@ def correct(state, codes, pn, channel, chunk=CHUNK):
     as pn sign times the estimate (the chopped offset calibration of "An
     Introduction to High Sample Rate Nyquist Analog-to-Digital Converters",
     Section V-A, lower half of Fig. 16). Gain: B's offset-corrected codes are
-    scaled to A's running power (same paper, Section V-B). The record is
-    taken in chunks, and each chunk is corrected with the estimates of the
-    chunks before it.
+    scaled to A's running power, the blind power ratio of the same paper's
+    Section V-B (upper half of Fig. 17) without its 1 + z^-1 filter; no PN is
+    injected, so the LMS of its Eq. 10 does not apply. The record is taken in
+    chunks, and each chunk is corrected with the estimates of the chunks
+    before it. The corrected codes are integers of 12 bits, two below the
+    converter's LSB (code 512.25 reads 2049).
     """
     codes, pn, channel = check_record(codes, pn, channel)
     if chunk < 1 or state.window < 1:
@@ -112,7 +118,13 @@ def correct(state, codes, pn, channel, chunk=CHUNK):
             corrected[begin + np.flatnonzero(mine)] = clean * (factor if index == 1 else 1.0) + MID_CODE
             estimates.append(update(estimate, own_sign * own, clean ** 2, state.window))
         state = replace(state, a=estimates[0], b=estimates[1])
-    return corrected, state
+    return fine_codes(corrected), state
+
+
+def fine_codes(codes):
+    """Codes in LSB as integers of the corrected word, rounded and clipped to its range."""
+    scaled = np.round(np.asarray(codes, dtype=float) * (1 << FRACTION_BITS))
+    return np.clip(scaled, 0, CORRECTED_CODES - 1).astype(np.int64)
 
 
 def warm_up(converter, signal, samples, rng, state=None, chunk=CHUNK):
@@ -266,10 +278,12 @@ def quarter_rate_tone(converter=None, phase=np.pi / 3, samples=1 << 16, amplitud
     """Gain estimate after a tone at fs/4 of fixed phase, which is not quasi-stationary modulo 2.
 
     A sees amplitude * sin(phase) with alternating sign and B amplitude *
-    cos(phase), so blind matching (Section V-F of the same paper) reads the
-    power ratio tan^2 as gain and scales B by |tan(phase)| on top of the
-    channels' true ratio. The figures of a 9.3 MHz record converted
-    afterwards with that estimate show what it costs.
+    cos(phase), so blind matching reads the power ratio tan^2 as gain and
+    scales B by |tan(phase)| on top of the channels' true ratio (such inputs
+    are the paper's non-modulo-N quasi-stationary case, Section V-F). The
+    figures of a 9.3 MHz record converted afterwards with that estimate show
+    what it costs. notched_gain_factor is what the same codes give through
+    the 1 + z^-1 filter of Fig. 17, which the correction does not use.
     """
     if samples < 2:
         raise ValueError("need at least two samples")
@@ -279,6 +293,10 @@ def quarter_rate_tone(converter=None, phase=np.pi / 3, samples=1 << 16, amplitud
     state, _ = warm_up(converter, signal, samples, rng)
     estimate = gain_factor(state)
 
+    pn = adc.pn_bits(samples, rng)
+    codes, channel = adc.convert_stream(converter, signal, 0, samples, pn, rng)
+    notched = notched_gain_factor(state, codes, pn, channel)
+
     seen = (signal(np.arange(2) / converter.sample_rate) / adc.LSB_V) ** 2
     floor_a, floor_b = noise_power(converter)
     scale_a, scale_b = (channel_scale(channel) ** 2 for channel in converter.channels)
@@ -287,11 +305,27 @@ def quarter_rate_tone(converter=None, phase=np.pi / 3, samples=1 << 16, amplitud
     figures = tone_record(converter, state, rng)
     return {
         "gain_factor": estimate,
+        "notched_gain_factor": notched,
         "true_gain_factor": gain_ratio(converter),
         "claimed_gain_factor": float(claimed),
         "sndr_db": figures["sndr_db"],
         "sfdr_db": figures["sfdr_db"],
     }
+
+
+def notched_gain_factor(state, codes, pn, channel):
+    """Gain factor from each channel's offset-corrected codes after 1 + z^-1, which nulls its own Nyquist rate."""
+    codes, pn, channel = check_record(codes, pn, channel)
+    powers = []
+    for index, estimate in enumerate(state.estimates):
+        mine = channel == index
+        clean = codes[mine] - MID_CODE - adc.chopper_sign(pn[mine]) * estimate.offset_lsb
+        if clean.size < 2:
+            raise ValueError("each channel needs two codes for the filter")
+        powers.append(float(np.mean((clean[1:] + clean[:-1]) ** 2)))
+    if powers[1] <= 0.0:
+        raise ValueError("channel B's filtered codes carry no power")
+    return float(np.sqrt(powers[0] / powers[1]))
 
 
 def channel_scale(channel):

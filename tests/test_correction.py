@@ -79,10 +79,15 @@ def test_doubled_mismatch_costs_six_db():
 def test_state_carries_across_sleep():
     rng = np.random.default_rng(7)
     samples = 1 << 14
-    pn = adc.pn_bits(samples, rng)
-    codes, channel = adc.convert_stream(offsets(3.0, -1.0), adc.tone(1.0, FREQUENCY), 0, samples, pn, rng)
-    whole, end = correction.correct(correction.State(), codes, pn, channel, chunk=1 << 12)
     cut = 3 << 12
+    pn = adc.pn_bits(samples, rng)
+
+    # each channel's first sample after the wake reuses its last pn
+    pn[cut - 2:cut] = [0, 1]
+    pn[cut:cut + 2] = pn[cut - 2:cut]
+    codes, channel = adc.convert_stream(offsets(3.0, -1.0), adc.tone(1.0, FREQUENCY), 0, samples, pn, rng)
+    assert channel[cut] == 0 and list(pn[cut:cut + 2]) == [0, 1]
+    whole, end = correction.correct(correction.State(), codes, pn, channel, chunk=1 << 12)
     first, middle = correction.correct(correction.State(), codes[:cut], pn[:cut], channel[:cut], chunk=1 << 12)
     second, after_sleep = correction.correct(middle, codes[cut:], pn[cut:], channel[cut:], chunk=1 << 12)
     assert np.array_equal(whole, np.concatenate([first, second]))
@@ -152,3 +157,59 @@ def test_quarter_rate_claim_follows_a_true_mismatch():
     assert result["true_gain_factor"] == pytest.approx(1.05)
     assert result["gain_factor"] == pytest.approx(1.05, rel=0.01)
     assert result["claimed_gain_factor"] == pytest.approx(1.05, rel=0.01)
+
+
+def test_corrected_codes_carry_two_fraction_bits():
+    assert correction.CORRECTED_CODES == 4096
+    assert list(correction.fine_codes([512.25, 511.5, 0.1, -1.0, 1023.9])) == [2049, 2046, 0, 0, 4095]
+
+    rng = np.random.default_rng(9)
+    pn = adc.pn_bits(1024, rng)
+    codes, channel = adc.convert_stream(adc.nominal_converter(), adc.tone(1.0, FREQUENCY), 0, 1024, pn, rng)
+    corrected, _ = correction.correct(correction.State(), codes, pn, channel, chunk=1024)
+    assert corrected.dtype == np.int64
+    assert np.array_equal(corrected, 4 * codes)
+
+
+def alternating_pair(amplitude_a, amplitude_b, count=2048):
+    # each channel's own Nyquist rate plus the same small slow wander on both
+    index = np.arange(count)
+    wander = np.round(3.0 * np.sin(2 * np.pi * index / 97.0))
+    a = 512 + amplitude_a * (-1) ** (index // 2) + wander
+    b = 512 + amplitude_b * (-1) ** (index // 2) + wander
+    codes = np.where(index % 2 == 0, a, b).astype(int)
+    return codes, np.zeros(count, dtype=int), (index % 2).astype(int)
+
+
+@pytest.mark.parametrize("amplitude_a, amplitude_b", [(100, 50), (50, 100)])
+def test_notch_ignores_each_channel_nyquist_rate(amplitude_a, amplitude_b):
+    codes, pn, channel = alternating_pair(amplitude_a, amplitude_b)
+    assert correction.notched_gain_factor(correction.State(), codes, pn, channel) == pytest.approx(1.0, rel=0.02)
+
+
+@pytest.mark.parametrize("amplitude_a, amplitude_b", [(100, 50), (50, 100)])
+def test_notch_passes_slow_content(amplitude_a, amplitude_b):
+    index = np.arange(4096)
+    slow = np.sin(2 * np.pi * 7 * index / 4096)
+    codes = np.round(512 + np.where(index % 2 == 0, amplitude_a, amplitude_b) * slow).astype(int)
+    factor = correction.notched_gain_factor(correction.State(), codes, np.zeros(4096, dtype=int), index % 2)
+    assert factor == pytest.approx(amplitude_a / amplitude_b, rel=0.01)
+
+
+def test_notch_needs_power_and_codes():
+    codes = np.full(8, 512)
+    channel = np.arange(8) % 2
+    with pytest.raises(ValueError):
+        # B alternates about the mid code, so the filter leaves it nothing
+        silent = np.where(channel == 0, 600, 511 + (np.arange(8) // 2) % 2)
+        correction.notched_gain_factor(correction.State(), silent, np.zeros(8, dtype=int), channel)
+    with pytest.raises(ValueError):
+        correction.notched_gain_factor(correction.State(), codes[:3], np.zeros(3, dtype=int), np.array([0, 1, 1]))
+
+
+def test_quarter_rate_tone_through_the_notch():
+    # the filter takes the tone out of both channels' powers, so the estimate
+    # no longer reads tan(60 degrees); what is left sets it
+    result = correction.quarter_rate_tone()
+    assert result["gain_factor"] == pytest.approx(np.sqrt(3.0), rel=0.01)
+    assert result["notched_gain_factor"] == pytest.approx(1.0, abs=0.1)
