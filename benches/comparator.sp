@@ -88,6 +88,8 @@ echo "t_decision_ns = $&t_decision"
 echo "t_decision_10mv_ns = $&t_decision_10mv"
 echo "kickback_mv = $&kickback"
 echo "kickback_at_fall_uv = $&kickback_fall"
+* time of the whole run, for the bench times
+rusage totalcputime
 quit
 .endc
 

@@ -74,6 +74,8 @@ echo "density_nv = $&density_nv"
 * An integrator open for tint has a noise bandwidth of 1 / (2 tint).
 let noise = 1e6 * density / sqrt(2 * $window)
 echo "noise_uv = $&noise"
+* time of the whole run, for the bench times
+rusage totalcputime
 quit
 .endc
 

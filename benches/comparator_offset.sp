@@ -105,6 +105,8 @@ if found
 else
   echo "no flip in the ramp"
 end
+* time of the whole run, for the bench times
+rusage totalcputime
 quit
 .endc
 

@@ -41,6 +41,8 @@ linearize dout_valid dout_ch dout_pn dout0 dout1 dout2 dout3 dout4 dout5 dout6 d
 set wr_singlescale
 set wr_vecnames
 wrdata converter_capture.txt dout_valid dout_ch dout_pn dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 cen_a cen_b refp_a refn_a refp_b refn_b
+* time of the whole run, for the bench times
+rusage totalcputime
 quit
 .endc
 .end

@@ -113,6 +113,8 @@ echo "t_decision_ns = $&t_decision"
 echo "t_decision_10mv_ns = $&t_decision_10mv"
 echo "input_up_mv = $&input_up_mv"
 echo "input_down_mv = $&input_down_mv"
+* time of the whole run, for the bench times
+rusage totalcputime
 quit
 .endc
 

@@ -79,6 +79,8 @@ xtop inp inn clk run win_a arm_a win_b arm_b 0 0 pn_a pn_b
 run
 set filetype=binary
 write overstress.raw
+* time of the whole run, for the bench times
+rusage totalcputime
 quit
 .endc
 .end

@@ -114,6 +114,8 @@ echo "skew_ps = $&skew_ps"
 echo "chop_a_ps = $&chop_a_ps"
 echo "chop_b_ps = $&chop_b_ps"
 echo "delay_a_ps = $&delay_a_ps"
+* time of the whole run, for the bench times
+rusage totalcputime
 quit
 .endc
 .end

@@ -58,6 +58,8 @@ let reference_current_ua = -(vrefp_a_idle + vrefp_b_idle) * 1e6
 echo "idle_current_ua = $&idle_current_ua"
 echo "vdda_current_ua = $&vdda_current_ua"
 echo "reference_current_ua = $&reference_current_ua"
+* time of the whole run, for the bench times
+rusage totalcputime
 quit
 .endc
 .end

@@ -135,6 +135,8 @@ echo "first_edge_ns = 77"
 echo "frame_ns = 100"
 echo "record_samples = 32"
 echo "tone_cycles = 29"
+* time of the whole run, for the bench times
+rusage totalcputime
 quit
 .endc
 .end

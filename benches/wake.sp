@@ -49,6 +49,8 @@ linearize sleep run dout_valid dout_ch dout_pn dout0 dout1 dout2 dout3 dout4 dou
 set wr_singlescale
 set wr_vecnames
 wrdata wake_capture.txt sleep run dout_valid dout_ch dout_pn dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9
+* time of the whole run, for the bench times
+rusage totalcputime
 quit
 .endc
 .end
