@@ -8,7 +8,6 @@ export PLATFORM        = ihp-sg13g2
 
 export VERILOG_FILES = $(DRYTWIN_RTL)/drytwin_ctrl.sv $(DRYTWIN_RTL)/drytwin_sar.sv $(DRYTWIN_RTL)/drytwin_lfsr.sv
 export SDC_FILE      = $(DRYTWIN_FLOW)/drytwin_ctrl.sdc
-export DRYTWIN_SDC   = $(SDC_FILE)
 
 # The decision's gate ahead of each DAC move flop stays a module of its own,
 # or synthesis merges dec into the deeper cone of the flop's hold term.
@@ -16,9 +15,8 @@ export SYNTH_KEEP_MODULES = drytwin_move
 
 # Floorplan
 #
-# Ports stay unbuffered. An input buffer would take half of the time that a
-# decision has before its register, and an output buffer narrows the output
-# window that is left for the registers' own clock skew.
+# Ports stay unbuffered. An input buffer would sit in every decision's path to
+# its move flops, and the outputs meet their windows without one.
 export DONT_BUFFER_PORTS = 1
 export CORE_UTILIZATION = 40
 export PLACE_DENSITY    = 0.6
@@ -34,16 +32,6 @@ export HOLD_SLACK_MARGIN = 0.05
 # 8 sinks and the root is buffered every 100 um.
 export CTS_CLUSTER_SIZE       = 8
 export CTS_BUF_DISTANCE       = 100
-export SKIP_CTS_REPAIR_TIMING = 1
-export POST_CTS_TCL           = $(DRYTWIN_FLOW)/post_cts.tcl
-
-# Clock skew of the port registers (post_cts.tcl)
-#
-# Each register that takes dec or drives an output starts with the first cell
-# and keeps whichever cell of the ladder centres it best in its window. The
-# margin (ns) is kept on the maximum checks for the routes still to come.
-export DRYTWIN_SKEW_LADDER  = sg13g2_dlygate4sd1_1 sg13g2_buf_1 sg13g2_buf_4 sg13g2_dlygate4sd2_1
-export DRYTWIN_ROUTE_MARGIN = 0.0
 
 # Routing
 #

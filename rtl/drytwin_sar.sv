@@ -41,10 +41,9 @@ module drytwin_sar (
             arm <= 1'b0;
             cen <= 1'b0;
         end else begin
-            if (start)
-                win <= 1'b1;
-            else if (busy && edge_index == 4'd1)
-                win <= 1'b0;
+            // win rises one edge after the frame start, where pn moves, so the
+            // deselected gate stage is never lifted by a late pn
+            win <= busy && edge_index == 4'd0;
 
             arm <= busy && edge_index == 4'd3;
 

@@ -44,13 +44,13 @@ save run win_a win_b dout_valid dout_ch dout_pn dout0 dout1 dout2 dout3 dout4
 + dout5 dout6 dout7 dout8 dout9
 tran 50p 1u
 
-* Frames and codes. Each win pulse lasts two clock periods and each
-* dout_valid pulse one, so their areas count them.
+* Frames and codes. Each win pulse and each dout_valid pulse lasts one clock
+* period, so their areas count them.
 let period = 6.25n
 meas tran area_win_a integ v(win_a) from=0 to=1u
 meas tran area_win_b integ v(win_b) from=0 to=1u
 meas tran area_valid integ v(dout_valid) from=0 to=1u
-let frames = floor((area_win_a + area_win_b) / (2 * period * 1.2) + 0.5)
+let frames = floor((area_win_a + area_win_b) / (period * 1.2) + 0.5)
 let codes = floor(area_valid / (period * 1.2) + 0.5)
 meas tran first_code when v(dout_valid)=0.6 rise=1
 let first_code_ns = (first_code - 20.05n) * 1e9

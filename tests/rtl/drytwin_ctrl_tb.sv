@@ -195,12 +195,17 @@ module drytwin_ctrl_tb;
 
     // Frame checker
     //
-    // frame_edge is the frame position of the last falling edge of each
-    // channel (15 at the edge that raised win), or -1 when idle.
+    // frame_edge is the frame position of each channel's last falling edge
+    // (0 at the edge that raised win), or -1 when idle.
     integer     frame_edge [0:1];
     bit         sampled [0:1];
     bit         prev_run;
+    bit         prev2_run;
+    bit [1:0]   prev_win;
     bit [1:0]   prev_pn;
+    bit [1:0]   prev2_pn;
+    bit         prev_asleep;
+    bit         prev_awake;
     bit [8:0]   prev_m1 [0:1];
     bit [8:0]   prev_m0 [0:1];
     bit [9:0]   prev_dout;
@@ -210,8 +215,13 @@ module drytwin_ctrl_tb;
     integer     idle_edges = 0;
 
     task automatic snapshot;
+        prev2_run    = prev_run;
         prev_run     = run;
+        prev_win     = win;
+        prev2_pn     = prev_pn;
         prev_pn      = pn;
+        prev_asleep  = sleep_steady(1'b1);
+        prev_awake   = sleep_steady(1'b0);
         prev_m1[0]   = m1_a;
         prev_m0[0]   = m0_a;
         prev_m1[1]   = m1_b;
@@ -305,16 +315,24 @@ module drytwin_ctrl_tb;
         m1 = m1_of(c);
         m0 = m0_of(c);
 
-        if (e != 0 && e != 15)
-            check(!win[c], $sformatf("channel %0d win high at edge %0d", c, e));
-        check(arm[c] == (e == 3), $sformatf("channel %0d arm wrong at edge %0d", c, e));
-        check(cen[c] == (e >= 4 && e <= 13), $sformatf("channel %0d cen wrong at edge %0d", c, e));
-        if (e != 15)
-            check(pn[c] == prev_pn[c], $sformatf("channel %0d pn moved at edge %0d", c, e));
+        // Whether a frame goes on after its edge 15 shows only in win at edge 0
+        if (e == 0 && !win[c]) begin
+            check(prev_pn[c] == prev2_pn[c], $sformatf("channel %0d pn moved at sleep", c));
+            check(!prev_awake, $sformatf("channel %0d stopped while awake", c));
+            check_idle(c);
+            e = -1;
+        end else begin
+            check(win[c] == (e == 0), $sformatf("channel %0d win wrong at edge %0d", c, e));
+            check(arm[c] == (e == 3), $sformatf("channel %0d arm wrong at edge %0d", c, e));
+            check(cen[c] == (e >= 4 && e <= 13), $sformatf("channel %0d cen wrong at edge %0d", c, e));
+            if (e != 15)
+                check(pn[c] == prev_pn[c], $sformatf("channel %0d pn moved at edge %0d", c, e));
+        end
 
         if (e == 0) begin
-            check(win[c], $sformatf("channel %0d win low at edge 0", c));
+            check(!prev_asleep, $sformatf("channel %0d started a frame in sleep", c));
             check(m1 == 0 && m0 == 0, $sformatf("channel %0d DAC not reset", c));
+            note_chopper(pn[c]);
         end else if (e == 4) begin
             check($abs($realtime - 1.0 - PERIOD / 2 - sample_time[c]) < 0.001,
                   $sformatf("channel %0d not sampled at the rising edge of cycle 4", c));
@@ -330,37 +348,29 @@ module drytwin_ctrl_tb;
             check_code(c);
             taken[c] = 1'b1;
             sampled[c] = 1'b0;
-            if (sleep_steady(1'b1))
-                check(!win[c], $sformatf("channel %0d started a frame in sleep", c));
-            if (sleep_steady(1'b0))
-                check(win[c], $sformatf("channel %0d stopped while awake", c));
-            if (!win[c]) begin
-                check(pn[c] == prev_pn[c], $sformatf("channel %0d pn moved at sleep", c));
-                e = -1;
-            end else begin
-                note_chopper(pn[c]);
-            end
         end
         frame_edge[c] = e;
     endtask
 
+    // An idle channel's start edge changes no output, so its frame is seen
+    // from win at edge 0.
     task automatic start_channel(input integer c);
         integer other;
         other = 1 - c;
         check(!arm[c] && !cen[c] && m1_of(c) == 0 && m0_of(c) == 0,
               $sformatf("channel %0d starts with arm, cen or DAC set", c));
-        check(pn[c] == prev_pn[c], $sformatf("channel %0d did not reuse its pn at wake", c));
-        check(!sleep_steady(1'b1), $sformatf("channel %0d woke in sleep", c));
+        check(pn[c] == prev_pn[c] && pn[c] == prev2_pn[c], $sformatf("channel %0d did not reuse its pn at wake", c));
+        check(!prev_asleep, $sformatf("channel %0d woke in sleep", c));
         if (frame_edge[other] >= 0) begin
-            check(frame_edge[other] == 7, $sformatf("channel %0d not 8 cycles from the other", c));
+            check(frame_edge[other] == 8, $sformatf("channel %0d not 8 cycles from the other", c));
         end else begin
-            check(prev_run, $sformatf("channel %0d started before run", c));
+            check(prev2_run, $sformatf("channel %0d started before run", c));
             if (waking && lead < 0) begin
                 lead = c;
                 lead_count[c] = lead_count[c] + 1;
             end
         end
-        frame_edge[c] = 15;
+        frame_edge[c] = 0;
         sampled[c] = 1'b0;
     endtask
 
@@ -381,11 +391,15 @@ module drytwin_ctrl_tb;
                     start_channel(c);
                 else begin
                     check_idle(c);
-                    if (frame_edge[1 - c] == 7 && !was_idle[1 - c] && sleep_steady(1'b0))
+                    if (frame_edge[1 - c] == 8 && !was_idle[1 - c] && prev_awake)
                         check(1'b0, $sformatf("channel %0d did not join", c));
                 end
             end
         end
+
+        for (c = 0; c < 2; c = c + 1)
+            if (win[c] && !prev_win[c])
+                check(pn[c] == prev_pn[c], $sformatf("channel %0d pn moved where win rose", c));
 
         check(dout_valid == (taken != 0), "dout_valid without a frame end");
         if (taken == 0)
@@ -410,14 +424,16 @@ module drytwin_ctrl_tb;
     end
 
     // Reset
-    task automatic apply_reset(input realtime hold);
+    task automatic assert_reset;
         rst_n = 1'b0;
         #0.05;
         check(outputs == 0, "outputs not cleared by reset");
         clear_frames();
         snapshot();
         waking = 1'b0;
-        #(hold - 0.05);
+    endtask
+
+    task automatic release_reset;
         rst_n = 1'b1;
         last_pn[0] = 1'b0;
         last_pn[1] = 1'b0;
@@ -425,6 +441,34 @@ module drytwin_ctrl_tb;
         have_last[1] = 1'b0;
         if (!sleep)
             note_wake();
+    endtask
+
+    task automatic apply_reset(input realtime hold);
+        assert_reset();
+        #(hold - 0.05);
+        release_reset();
+    endtask
+
+    // A reset in sleep must leave every output at its reset value until sleep
+    // falls. The release comes release_after ns past a falling clk edge, so
+    // either flop of the synchroniser can be the first to take an edge.
+    bit asleep_after_reset = 1'b0;
+
+    always @(outputs)
+        if (asleep_after_reset)
+            check(1'b0, $sformatf("output moved in sleep after reset (%h)", outputs));
+
+    task automatic reset_in_sleep(input real release_after);
+        check(sleep, "reset in sleep without sleep");
+        assert_reset();
+        asleep_after_reset = 1'b1;
+        #(2 * PERIOD);
+        @(negedge clk);
+        #(release_after);
+        release_reset();
+        #(40 * PERIOD);
+        check(outputs == 0, "outputs set in sleep after reset");
+        asleep_after_reset = 1'b0;
     endtask
 
     // Waits
@@ -445,6 +489,26 @@ module drytwin_ctrl_tb;
         @(negedge clk);
         #(phase);
         sleep = 1'b1;
+        settle_in_sleep();
+    endtask
+
+    // Sleep requested in a given cycle of one channel's frame, phase after
+    // that cycle's falling edge
+    task automatic sleep_in_cycle(input integer c, input integer position, input real phase);
+        integer edges;
+        edges = 0;
+        do begin
+            @(negedge clk);
+            #1.1;
+            edges = edges + 1;
+        end while (frame_edge[c] != position && edges < 40);
+        check(frame_edge[c] == position, $sformatf("channel %0d never at edge %0d", c, position));
+        #(phase - 1.1);
+        sleep = 1'b1;
+        settle_in_sleep();
+    endtask
+
+    task automatic settle_in_sleep;
         fork : falling_asleep
             wait (run === 1'b0);
             begin
@@ -453,6 +517,9 @@ module drytwin_ctrl_tb;
             end
         join_any
         disable falling_asleep;
+
+        // The bench sees the last frame close at the edge where run falls
+        #1.5;
         check(frame_edge[0] < 0 && frame_edge[1] < 0, "run fell with a frame open");
         waking = 1'b0;
     endtask
@@ -467,7 +534,10 @@ module drytwin_ctrl_tb;
     // Sequence
     integer burst [0:11] = '{3, 1, 40, 2, 5, 1, 7, 4, 2, 3, 6, 1};
     real    sleep_phase [0:4] = '{0.01, 1.5, 3.2, 4.7, 6.2};
+    real    request_phase [0:4] = '{1.3, 2.6, 3.9, 5.2, 6.1};
     integer i;
+    integer c;
+    integer position;
 
     initial begin
         vin[0]    = 123.37;
@@ -521,6 +591,39 @@ module drytwin_ctrl_tb;
         #(5 * PERIOD);
         sleep = 1'b0;
         wait_codes(6);
+
+        // Sleep requested in every cycle of A's frame and of B's, with the
+        // input held so that each first code after wake must equal the last
+        // one before sleep
+        vin[0] = 123.37;
+        vin[1] = -87.61;
+        wait_codes(4);
+        for (c = 0; c < 2; c = c + 1) begin
+            for (position = 0; position < 16; position = position + 1) begin
+                sleep_in_cycle(c, position, request_phase[position % 5]);
+                #(120.0 + 11.0 * position);
+                wake_up(sleep_phase[(position + c) % 5]);
+                wait_codes(4);
+                check(!after_wake[0] && !after_wake[1],
+                      $sformatf("no code after the wake from edge %0d of channel %0d", position, c));
+            end
+        end
+
+        // Reset with sleep held high, taken while both channels run and in
+        // sleep, and released while clk is low and while it is high
+        for (i = 0; i < 4; i = i + 1) begin
+            @(negedge clk);
+            #2.0;
+            sleep = 1'b1;
+            if (i % 2)
+                settle_in_sleep();
+            else
+                #(3 * PERIOD + 0.7 * i);
+            reset_in_sleep(i < 2 ? 1.0 : PERIOD / 2 + 1.0);
+            wake_up(sleep_phase[i]);
+            wait_codes(4);
+            check(!after_wake[0] && !after_wake[1], "no code after the wake from a reset in sleep");
+        end
 
         // Reset in the middle of a frame restarts as a wake with pn 0
         #3.3;

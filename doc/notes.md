@@ -163,3 +163,15 @@ model_agreement allows 1.5 LSB between the model's and the transistors' DC codes
 
 ## A cheaper skew bench not taken
 The 60 skew runs take about 8,500 CPU seconds, the largest share of CI. The same bench with 75 ns frames (B 37.5 ns after A, each track still 28.1 ns long and armed 3.1 ns ahead of its edge) cost 70% as much. Against the present bench it read within 0.24 ps at typical without mismatch, but up to 1.7 ps apart on single figures at slow and on mismatch samples, and slow sample 1 went from 9.53 to 10.26 ps. Changing only the clock's edges from 100 to 101 ps moved the present bench's figures by up to 1.3 ps, so part of that is the bench's own repeatability, but the frames also put B 37.5 ns after A where the converter has 50 ns. Frames of 50 ns, with B half a frame behind, made each channel track while the other sampled and read 8.35 ps against 0.38 ps. A shorter warm-up at the start saved nothing measurable. The bench is unchanged.
+
+## ngspice's rusage gives wall time
+The bench times were to be booked from each run's own log. This ngspice (45) prints "Total elapsed time" for `rusage totalcputime` and the analysis's elapsed time for `rusage time`, and `rusage cputime` prints nothing. Two copies of one small deck pinned to one core each read 6.66 s, their wall time, although each had only half the core. Every bench now ends with `rusage totalcputime`, and doc/bench_times.md books that figure, which is the run's CPU time only while signoff gives each run a core of its own.
+
+## Output windows counted from the wrong clock
+The flow counted every output's 0.2 to 0.6 ns window from the registers' mean clock arrival, 0.63 ns after the clk pin at slow, while the analog core takes clk from the pin. The slack misses of the five attempts under "Logic timing through the stock flow" came from that window and not from the delay cells. The SDC now gives each output group its own window counted from the falling edge at the clk pin with a propagated clock, and dec is settled 0.3 ns before that edge and held until 3.2 ns after it. The ladder of clock delay cells and its post-tree script are gone, because the stock repair after the tree times the windows itself and found nothing to repair. The routed logic gave 0 route violations, +0.398 ns setup and +0.111 ns hold, both at fast (dec_a into channel A's move flops, and u_sar_a.m1[3] to bits[3]).
+
+## Logic bench lost its frames when win moved
+win now rises one falling edge after the frame start where pn moves, so that pn never changes at win's edge. The testbench found a frame by win rising at the start and reported 4573 failures. A start from idle changes no output at all, so the bench now sees a frame from win at edge 0, decides there whether the frame went on after its edge 15, and judges the sleep state as it was at that edge 15. The cosimulation deck counted frames from the area of win as two clock periods each and read 10 frames against 18 codes until it divided by one period.
+
+## Wrong synchroniser reset value passed the bench
+A sleep synchroniser flop that resets to 0 passed every check, because no reset was ever applied with sleep high. The bench now resets with sleep held high, both while the channels run and in sleep, and releases the reset once while clk is low and once while it is high, because each wrong value shows at only one of the two releases. On scratch copies a first flop reset to 0 gave 5 failures and a second flop reset to 0 gave 4.
