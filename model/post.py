@@ -4,7 +4,9 @@ import importlib
 import os
 import sys
 
-BENCHES = ("track_hold", "converter", "wake")
+from model import window_edges
+
+BENCHES = ("track_hold", "converter", "wake", "early_edges") + window_edges.BENCHES
 
 
 def main(argv):
@@ -13,7 +15,10 @@ def main(argv):
     run_dir = os.environ.get("SIGNOFF_DIR")
     if not run_dir or not os.path.isdir(run_dir):
         sys.exit("SIGNOFF_DIR is not set to a run folder")
-    importlib.import_module(f"model.{argv[1]}").main(run_dir)
+    if argv[1] in window_edges.BENCHES:
+        window_edges.main(run_dir, argv[1])
+    else:
+        importlib.import_module(f"model.{argv[1]}").main(run_dir)
 
 
 if __name__ == "__main__":
