@@ -36,7 +36,7 @@ proc output_window {ports earliest latest} {
 output_window {m1_a[*] m0_a[*] m1_b[*] m0_b[*]} 0.0 1.5 ;# the MSB move settles to 0.25 LSB in 1.5 ns at slow
 output_window {arm_a arm_b} 0.05 1.5 ;# too early resets the sampling latch, too late moves the sampling edge
 output_window {cen_a cen_b} 0.05 2.5 ;# too early glitches the comparator clock
-output_window {win_a win_b} 0.0 2.0 ;# a late win only shortens the 15.6 ns track
+output_window {win_a win_b} 0.0 2.0 ;# a late win only shortens the 21.9 ns track
 output_window {pn_a pn_b} 0.0 2.0 ;# pn moves one edge ahead of win, so it takes win's window
 output_window run 0.0 2.5 ;# both channels are idle at run's edges
 output_window {dout[*] dout_pn dout_ch dout_valid} 0.0 3.0 ;# the system reads them at the next falling edge

@@ -147,6 +147,9 @@ def limits(run_dir, output):
         true = figures.get("true_gain_factor", correction.gain_ratio(converter))
         rows.append(f"| {name} | {figures['gain_factor']:.4f} | {true:.4f} | "
                     f"{figures['sndr_db']:.1f} dB | {figures['sfdr_db']:.1f} dB |")
+    quarter = cases[-1][1]
+    rows += ["", f"Through the 1 + z^-1 filter of Fig. 17, which the correction does not use, the codes of the "
+                 f"fs/4 case give {quarter['notched_gain_factor']:.4f} against {quarter['true_gain_factor']:.4f}."]
     with open(output, "w") as handle:
         handle.write("\n".join(rows) + "\n")
 

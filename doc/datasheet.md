@@ -27,12 +27,24 @@ Each channel runs a frame of 16 clock cycles (100 ns), and B runs eight cycles b
 
 | Cycles of a channel's frame | What happens |
 |---|---|
-| 0 to 3 | Track. The chosen switch pair follows the input. |
+| 15 of the frame before | The DAC is reset and the sample's pn is set |
+| 0 to 3 | Track, from the falling clk edge in cycle 0 to the sampling edge (21.9 ns). The chosen switch pair follows the input. |
 | Rising clk edge at the start of cycle 4 | Sampling edge |
 | 5 to 14 | Ten decisions, one a cycle, each followed by a DAC move at the falling clk edge |
-| 15 | The code is registered and sent, the DAC is reset and the next pn is set |
+| 15 | The code is registered and sent, and the next frame starts |
 
-The logic's outputs change 0.2 to 0.6 ns after the falling clk edge, and the comparator decisions are settled 0.3 ns before the falling edge that takes them. These are the constraints of the logic's place-and-route (flow/).
+pn changes one falling edge before the track starts, while both switch pairs are off, and a channel that goes to sleep keeps it for its first sample after the wake. Each logic output reaches the analog core within its own window after the falling edge at the clk pin. The windows below are the constraints of the logic's place-and-route (flow/), and the converter and wake benches drive every output at the late edge of its window.
+
+| Output | Window after the falling clk edge | What sets it |
+|---|---|---|
+| m1, m0 (DAC moves) | 0 to 1.5 ns | The MSB move settles to 0.25 LSB before the next decision at slow. |
+| arm | 0.05 to 1.5 ns | Too early, it resets the sampling latch half a cycle early. Too late, it moves the sampling edge. |
+| cen | 0.05 to 2.5 ns | Too early, the comparator clock glitches. |
+| win, pn | 0 to 2 ns | A late win only shortens the track. |
+| run | 0 to 2.5 ns | Both channels are idle at run's edges. |
+| dout, dout_pn, dout_ch, dout_valid | 0 to 3 ns | Read by the system at the next falling edge |
+
+The comparator decisions dec_a and dec_b are settled 0.3 ns before the falling edge that takes them and hold until 3.2 ns after it.
 
 ## Sleep and wake
 
@@ -69,7 +81,7 @@ The top plate's own parasitic capacitance (switch junctions, comparator input, r
 
 ## Background correction
 
-The correction works on dout, dout_pn and dout_ch. For each channel it keeps the running mean of the pn sign (+1 for pn 0, -1 for pn 1) times the centred code, which converges to the channel's offset because the input is not correlated with pn, and removes the pn sign times that estimate from each code. It then scales B's offset-corrected codes by the square root of the ratio of A's to B's running power. This follows the chopped offset calibration and the blind gain estimate of "An Introduction to High Sample Rate Nyquist Analog-to-Digital Converters" (Sections V-A and V-B, the chopping sequence in the lower half of Fig. 16 and the gain estimate of Eq. 10).
+The correction works on dout, dout_pn and dout_ch. For each channel it keeps the running mean of the pn sign (+1 for pn 0, -1 for pn 1) times the centred code, which converges to the channel's offset because the input is not correlated with pn, and removes the pn sign times that estimate from each code. It then scales B's offset-corrected codes by the square root of the ratio of A's to B's running power. This follows the chopped offset calibration of "An Introduction to High Sample Rate Nyquist Analog-to-Digital Converters" (Section V-A, the chopping sequence in the lower half of Fig. 16) and the blind power ratio of the same paper's Section V-B (upper half of Fig. 17), without its 1 + z^-1 filter. The LMS of the paper's Eq. 10 needs a PN signal added to the input, which Drytwin does not inject. The corrected codes are integers of 12 bits, two bits below the converter's LSB (code 2049 is 512.25 LSB), and every figure after correction is computed on them.
 
 The offset estimate errs by the signal's rms over the square root of the samples averaged, about 0.08 LSB at 1.4 Vpp after 2^24 samples a channel (1.7 s of running at 20 MS/s). The model warms the correction up over 2^24 samples a channel before it measures, and keeps both estimates across sleep, so a sensor that bursts briefly reaches that convergence over the sum of its bursts.
 
@@ -85,7 +97,7 @@ Blind gain matching takes any difference between the two channels' signal power 
 | echo locked to the wake, A always leading, 4,000 bursts of 64 | 15.8902 | 0.9995 | 1.1 dB | 1.1 dB |
 | tone at fs/4, phase 60 degrees | 1.7023 | 0.9995 | 11.7 dB | 11.7 dB |
 
-A sensor whose bursts hold only an echo at a fixed delay after each wake is the first case. Because the logic draws the lead channel at random at each wake, the echo's power falls on both channels alike on average, and the estimate only wanders, by about the square root of the burst length over twice the window (0.14% rms for bursts of 64 samples). How much that costs depends on the channels' own mismatch: with the parameters of an earlier model bench run at slow the same case read 52.9 dB, below the 54 dB of the specification. Had the logic always started with A, the estimate would have run away (second row). A tone at fs/4 with a fixed phase puts different powers on the two channels for ever, and the estimate goes wrong by |tan(phase)| (third row). The estimates should only be updated on inputs that are busy on both channels, for example on the bursts' noise and not on a lone echo; the model does not do this yet.
+A sensor whose bursts hold only an echo at a fixed delay after each wake is the first case. Because the logic draws the lead channel at random at each wake, the echo's power falls on both channels alike on average, and the estimate only wanders, by about the square root of the burst length over twice the window (0.14% rms for bursts of 64 samples). How much that costs depends on the channels' own mismatch: with the parameters of an earlier model bench run at slow the same case read 52.9 dB, below the 54 dB of the specification. Had the logic always started with A, the estimate would have run away (second row). A tone at fs/4 with a fixed phase puts different powers on the two channels for ever, and the estimate goes wrong by |tan(phase)| (third row). The paper's 1 + z^-1 filter nulls each channel's own Nyquist rate, so it takes that tone out of both powers, and the estimate is then set by what is left, noise and the residue of each offset estimate, not by the gains. It no longer follows the tone's phase, but it does not follow a true gain difference either: with A's gain 5% high and a tone at fs/4 and 45 degrees, the filtered estimate read 1.71 after 2^14 samples against a true 1.05 (`correction.quarter_rate_tone` with seed 2, run by hand on the nominal model). The correction leaves the filter out, because it changes nothing at any other frequency and does not make the fs/4 case right. The estimates should only be updated on inputs that are busy on both channels, for example on the bursts' noise and not on a lone echo; the model does not do this yet.
 
 ## Model
 
