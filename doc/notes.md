@@ -175,3 +175,15 @@ win now rises one falling edge after the frame start where pn moves, so that pn 
 
 ## Wrong synchroniser reset value passed the bench
 A sleep synchroniser flop that resets to 0 passed every check, because no reset was ever applied with sleep high. The bench now resets with sleep held high, both while the channels run and in sleep, and releases the reset once while clk is low and once while it is high, because each wrong value shows at only one of the two releases. On scratch copies a first flop reset to 0 gave 5 failures and a second flop reset to 0 gave 4.
+
+## Late arm moves the sampling instant at slow
+With arm 1.5 ns after the falling edge at the clk pin, the sampling instant came 5.9 ps later at slow than with arm at 0.05 ns; at 1.8 ns it was 43 ps and at 2.2 ns 363 ps, and it stayed within 1 ps only up to 0.80 ns (`make window-edges`, window_arm at slow). The plan had 1.1 ps for an arm at 1.8 ns. The strike gate takes arm through the two slow inverters that filter the race at the falling edge, and with arm at 1.5 ns the settled arm stood at 0.85 V of 1.08 V at the edge, so strike rose 5 ps late. A shift that both channels share only delays the whole converter, and skew comes from the difference between the two arms. In the routed logic arm_a and arm_b reach their pins 0.986 and 0.991 ns after the falling edge at slow (latest paths, with the 5% derate) and 0.454 and 0.455 ns at fast, so the two channels' arms differ by 5 ps, which moves the skew by well under 0.1 ps. The window stays 0.05 to 1.5 ns. The converter and wake benches drive both arms at 1.5 ns, so their codes carry the shared shift, and the skew bench's stand-ins drive arm at 0 ns.
+
+## pn after win lifts the deselected gate
+With pn 0.5, 1 and 2 ns after win, the deselected switch gate rose to 0.29, 1.91 and 1.99 V at fast (window_track). With pn one falling edge ahead of win, as the logic now sets it, the gate stays within 19 mV, because both gate stages are off while pn moves.
+
+## A leading logic clock must start in phase
+The early-edges run clocks the logic from a copy of the bench clock that leads the pin, because the bridges alone take 0.09 ns and no delay setting brings an output to 0 ns. In the first run the copy started low, the logic saw no falling edge while rst_n was low and kept Verilator's zero state, so the LFSR stayed at zero and pn never moved. The copy now starts with a negative delay, in phase with the pin.
+
+## Window trials must keep the other channel's track clear of the edge
+With trials every six cycles in the track bench, channel B's track began 3.1 ns before A's sampling edge, and A's held error at its edge reached 55 LSB at fast. With B four cycles after A, as the logic spaces them, the error fell to 0.004 LSB.
