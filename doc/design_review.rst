@@ -319,3 +319,125 @@ The revised plan was read once more against the measured notes:
        figures come from the model and from recorded long records.
      - ``make converter-long`` (``doc/converter_long.md``). The model is not
        built yet.
+
+Review of the model, the flow and the drawn core
+------------------------------------------------
+
+The landing that built the model, the flow and the drawn core was read again
+with short block runs, one flow run, one model bench run at typical and the
+README's commands on a fresh clone. The findings below are those of the logic,
+the model, the correction and the project's set-up; the sampling edge's and
+the layout script's findings are open and listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 29
+     - The flow counted every output's 0.2 to 0.6 ns window from the
+       registers' mean clock arrival, 0.63 ns after the clk pin at slow, while
+       the analog core takes clk from the pin. Every output landed 1.02 to
+       1.25 ns after the pin's falling edge at slow, the benches drove them at
+       0.6 ns, and the slack misses came from the window.
+     - serious
+     - Each output group has its own window counted from the pin's falling
+       edge, with a propagated clock, and each edge is shown by a block run.
+       The converter harness drives each group at the late edge of its
+       window. The post-tree delay ladder is gone.
+     - flow_setup_slack and flow_hold_slack; ``make window-edges``
+       (``doc/window_edges.md``); ``make early-edges``
+       (``doc/early_edges.md``); converter and wake benches at the late edges
+   * - 30
+     - pn and win changed at one falling edge, and pn 0.25 ns late at fast
+       lifts the deselected switch gate to 1.37 V.
+     - moderate
+     - win rises one falling edge after the frame start where pn moves, so
+       both gate stages are off while pn changes.
+     - logic bench (pn never changes at the edge where win rises);
+       ``make window-edges`` (pn against win)
+   * - 31
+     - No check reset the logic with sleep high, so a sleep synchroniser with
+       the wrong reset value passed every check.
+     - moderate
+     - The logic bench resets with sleep held high, running and asleep, and
+       releases the reset with clk low and with clk high.
+     - logic bench and logic_reset (each wrong reset value fails on a scratch
+       copy)
+   * - 32
+     - MODEL32
+     - serious
+     - MODEL32FIX
+     - model_agreement
+   * - 33
+     - The agreement compared one DC code a channel, and in the run read both
+       codes had pn 1.
+     - moderate
+     - MODEL33FIX
+     - model_agreement
+   * - 34
+     - The gain estimate was cited as the LMS of Eq. 10, which needs an
+       injected PN. It is the blind power ratio of Section V-B (upper half of
+       Fig. 17) without the paper's 1 + z^-1 filter.
+     - moderate
+     - Cited as built. The filter is left out; the fs/4 case is shown with and
+       without it.
+     - ``tests/test_correction.py`` (blind estimate at fs/4 reads tan 60
+       degrees, the filtered one ignores each channel's Nyquist rate); the
+       datasheet's known limits
+   * - 35
+     - The corrected codes were floats, and rounded to whole codes the
+       noiseless SNDR fell from 60.53 to 58.99 dB.
+     - moderate
+     - The corrected codes are integers of 12 bits, two below the converter's
+       LSB, and every figure after correction is computed on them.
+     - ``tests/test_correction.py`` (two fraction bits); sndr_model
+   * - 36
+     - ``make sim`` failed on a fresh clone: it did not build the extracted
+       core, and its plot needed matplotlib from CI's own venv.
+     - serious
+     - ``make sim`` and ``make test`` each build the venv of
+       ``requirements.txt``, the logic's library and the extracted core.
+     - ``make sim`` on a fresh clone with an empty HOME, run here on commit
+       8de9ca4 (33.5 minutes, spectrum drawn); ``.ci/run`` calls ``make test``
+   * - 37
+     - CI's wall time depends on the machine (981 s on one, 4713 s on another
+       3.7 times slower), and the bench times did not say so.
+     - moderate
+     - Each bench's time is booked from its own ngspice rusage line, with the
+       converter's typical run stating the machine's speed against the plan's
+       budgets; the lock starts the longest runs first.
+     - ``make bench-times`` (``doc/bench_times.md``); the time that
+       ``.ci/run`` prints
+   * - 39
+     - pn set in the hold breaks pn reuse at wake: a sleep taken after the pn
+       edge gives the first sample after wake the other pn.
+     - serious
+     - pn changes only at a frame start, which a channel passes only when it
+       goes on, so a channel that sleeps keeps its last pn.
+     - logic bench, which requests sleep in every cycle of each channel's
+       frame and checks dout_pn across every wake
+   * - 40
+     - Dechopping from the live pn register would invert half the codes once
+       pn is loaded in the hold.
+     - moderate
+     - pn changes at the edge where the code leaves, so each code is
+       dechopped and sent with its own sample's pn.
+     - logic bench (dout_pn and each code against pn at the sampling edge)
+   * - 43
+     - The first budgets a run added to about 430 CPU minutes against a goal
+       of about 60 minutes on 8 cores.
+     - serious
+     - Budgets a run in CPU seconds on the reference machine, about
+       122 CPU minutes in all.
+     - ``doc/bench_times.md``, which books every run against its budget
+       scaled by the machine's speed
+   * - 44
+     - Rounding the corrected codes had no line in the SNDR budget.
+     - minor
+     - 12-bit corrected codes, about 76 uV rms, booked.
+     - sndr_model, computed on the 12-bit codes

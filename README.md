@@ -73,8 +73,8 @@ layout/drytwin_core.py draws the core with klayout.db and IHP's PCells, one devi
 
 | Command | What it does |
 |---|---|
-| `make sim` | builds the logic for cosimulation, runs the converter bench at the typical corner and plots its spectrum into doc/spectrum_typical.png |
-| `make test` | what CI runs: the layout and its extraction, the Python tests, the logic's Icarus test, `signoff run signoff/drytwin.toml` and then `signoff run signoff/core.toml` |
+| `make sim` | builds its venv, the logic for cosimulation and the extracted core, runs the converter bench at the typical corner and plots its spectrum into doc/spectrum_typical.png |
+| `make test` | what CI runs: the venv, the layout and its extraction, the Python tests, the logic's Icarus test, `signoff run signoff/drytwin.toml` and then `signoff run signoff/core.toml` |
 | `make layout` | runs layout/drytwin_core.py, which writes the GDS of the comparator, the sampler, the phase drivers and the core under build/layout |
 | `make extracted` | the core's extracted netlist with merged fingers, as the benches of the top simulate it |
 | `make layout-picture` | draws doc/layout_core.png from a fresh layout |
@@ -85,9 +85,12 @@ layout/drytwin_core.py draws the core with klayout.db and IHP's PCells, one devi
 | `make settings-check` | the converter bench at typical under the project's integration settings and under reltol 1e-4 with gear on separate DAC plates; writes doc/settings_check.md (about two CPU hours, not part of CI) |
 | `signoff sim signoff/drytwin.toml model --corner typical` | the model bench at one corner and its mismatch samples: block runs and DC codes of the extracted top, then the model with its background correction |
 | `make flow`, `make -s flow-bench` | the control logic through the stock OpenROAD flow for sg13g2 under build/flow, and its route violations and worst slacks at the slow and fast corners |
+| `make window-edges` | block runs of each logic output's window at slow and fast; writes doc/window_edges.md (not part of CI) |
+| `make early-edges` | the converter and its logic at fast with every output at the early edge of its window; writes doc/early_edges.md (not part of CI) |
+| `make bench-times` | doc/bench_times.md from the run folder of a `signoff run` (BENCH_TIMES_RUN) and the wall time of its CI run (CI_SECONDS) |
 | `make datasheet-curves` | the datasheet's curves in doc/ and its table of the correction's limits, from the run folders named by MODEL_RUN and WAKE_RUN |
 
-The tools are those of the machine image: ngspice 45 with the IHP SG13G2 PDK under `$PDK_ROOT`, Verilator (through ngspice's vlnggen and d_cosim), Icarus Verilog, Yosys, KLayout's Python module under `$PYTHON_EXE` for the layout script, Magic and Netgen (called by signoff), Python 3 with the packages in requirements.txt, and `signoff`, the project's sign-off command. `signoff run` judges every row of the specification from the benches listed in signoff/drytwin.toml, and the drawn core's DRC, LVS, extraction and its own row from signoff/core.toml; its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending, which CI prints.
+The tools are those of the machine image: ngspice 45 with the IHP SG13G2 PDK under `$PDK_ROOT`, Verilator (through ngspice's vlnggen and d_cosim), Icarus Verilog, Yosys, KLayout's Python module under `$PYTHON_EXE` for the layout script, Magic and Netgen (called by signoff), Python 3 with its venv module, and `signoff`, the project's sign-off command. `make sim` and `make test` make a venv of the packages in requirements.txt under build/venv themselves, so a fresh clone needs nothing else. `signoff run` judges every row of the specification from the benches listed in signoff/drytwin.toml, and the drawn core's DRC, LVS, extraction and its own row from signoff/core.toml; its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending, which CI prints.
 
 ## Layout of the repository
 
