@@ -30,6 +30,10 @@ class Channel:
     junctions make the two differ by a few tenths of a percent.
     comparator_noise_v is an estimate from .noise, because the devices are
     silent in a transient run.
+    threshold_slope moves the comparator's threshold by that fraction of what
+    the DAC has taken off the held difference so far. On the floating top
+    plates the threshold depends on the DAC's state, which a threshold taken
+    while the plates track the input does not show.
     """
 
     gain: tuple = (1.0, 1.0)
@@ -39,6 +43,7 @@ class Channel:
     ktc_noise_v: float = 0.0
     comparator_offset_v: float = 0.0
     comparator_noise_v: float = 0.0
+    threshold_slope: float = 0.0
     dac_steps_v: tuple = field(default_factory=lambda: ideal_steps())
     dac_up_steps_v: tuple = ()
     reference_error_v: tuple = (0.0,) * BITS
@@ -56,7 +61,7 @@ class Channel:
             raise ValueError(f"need {BITS} reference errors of each kind, one a decision")
         numbers = [*self.gain, *self.offset_v, *self.skew_s, *self.dac_steps_v, *self.dac_up_steps_v,
                    *self.reference_error_v, *self.reference_span_error,
-                   self.ktc_noise_v, self.comparator_offset_v, self.comparator_noise_v,
+                   self.ktc_noise_v, self.comparator_offset_v, self.comparator_noise_v, self.threshold_slope,
                    *self.nonlinearity[0], *self.nonlinearity[1]]
         if not np.all(np.isfinite(numbers)):
             raise ValueError("a channel parameter is not finite")
@@ -172,6 +177,8 @@ def decide(channel, held, rng=None):
             seen += np.where(high, error, -error)
         if channel.reference_span_error[decision]:
             seen += channel.reference_span_error[decision] * (residue - held)
+        if channel.threshold_slope:
+            seen -= channel.threshold_slope * (held - residue)
 
         # Noise can only flip a decision near the threshold, so it is drawn
         # for those alone. Beyond 7 sigma a flip is rarer than 1e-11.

@@ -1,6 +1,8 @@
 """The model bench: block runs and DC codes on the transistors, then the model at the same corner and sample."""
 
+import ast
 import json
+import operator
 import os
 import re
 import subprocess
@@ -17,11 +19,14 @@ ROOT = Path(__file__).resolve().parents[1]
 OSDI = ["mosvar", "psp103", "psp103_nqs", "r3_cmc"]
 BOLTZMANN = 1.380649e-23
 
-# The kit's MIM: 1.5 fF/um2 and 0.04 fF/um of edge, for a 1.15 um plate
-PLATE_FARAD = 1.5e-15 * 1.15 ** 2 + 0.04e-15 * 4 * 1.15
+# side of one DAC plate, as spice/drytwin_dac.spice draws it
+PLATE_SIDE_UM = 1.15
 
-# DC levels of the codes deck (differential volts): A, then B
-LEVELS = (0.6137, -0.4211)
+# DC levels of the codes deck's samples after each channel's first, in order
+# (differential volts). Samples of A and B alternate, and after reset the
+# logic gives A pn 1, 0, 0, 1 and B pn 1, 0, 1, 0, so each channel has a level
+# of either sign at each pn value, between 0.18 and 0.70 V.
+LEVELS = (0.6137, -0.4211, -0.5329, 0.2468, 0.1852, 0.6644, -0.2785, -0.6958)
 
 
 class SimulationError(Exception):
@@ -106,9 +111,55 @@ def comparator_noise(run_dir, header, netlist):
     return read_figure(simulate(deck, run_dir), "noise_uv") * 1e-6
 
 
-def ktc_noise(plates, temperature):
+ARITHMETIC = {ast.Add: operator.add, ast.Sub: operator.sub, ast.Mult: operator.mul, ast.Div: operator.truediv}
+
+
+def arithmetic(text):
+    """The value of a kit parameter written as numbers and + - * /."""
+    def value(node):
+        if isinstance(node, ast.Constant) and isinstance(node.value, (int, float)):
+            return float(node.value)
+        if isinstance(node, ast.BinOp) and type(node.op) in ARITHMETIC:
+            return ARITHMETIC[type(node.op)](value(node.left), value(node.right))
+        if isinstance(node, ast.UnaryOp) and isinstance(node.op, ast.USub):
+            return -value(node.operand)
+        raise ValueError(f"'{text}' is not plain arithmetic")
+    try:
+        return value(ast.parse(text.strip().strip("'{}"), mode="eval").body)
+    except SyntaxError as error:
+        raise ValueError(f"'{text}' is not plain arithmetic") from error
+
+
+def mim_capacitance(header_text):
+    """Area (F/um2) and edge (F/um) capacitance of cap_cmim in the corner that the run's header selects."""
+    found = re.search(r"(?im)^\.lib\s+(\S*cornerCAP\.lib)\s+(\S+)", header_text)
+    if not found:
+        raise ValueError("the run's header selects no corner of cornerCAP.lib")
+    library, section = Path(found.group(1)), found.group(2)
+    body = re.search(rf"(?ims)^\.lib\s+{re.escape(section)}\s*$(.*?)^\.endl", library.read_text())
+    if not body:
+        raise ValueError(f"{library} has no section {section}")
+    area = re.search(r"(?im)^\.param\s+cap_carea\s*=\s*(.+?)\s*$", body.group(1))
+    if not area:
+        raise ValueError(f"section {section} of {library} sets no cap_carea")
+    for include in re.findall(r"(?im)^\.include\s+(\S+)", body.group(1)):
+        model = re.search(r"(?ims)^\.model\s+cmim_core\s+c\s*\((.*?)\)", (library.parent / include).read_text())
+        if model:
+            edge = re.search(r"(?i)\bcjsw\s*=\s*(\S+)", model.group(1))
+            if not edge:
+                raise ValueError(f"cmim_core in {include} has no CJSW")
+            return arithmetic(area.group(1)), arithmetic(edge.group(1))
+    raise ValueError(f"section {section} of {library} includes no cmim_core model")
+
+
+def plate_farad(header_text):
+    area, edge = mim_capacitance(header_text)
+    return area * PLATE_SIDE_UM ** 2 + edge * 4.0 * PLATE_SIDE_UM
+
+
+def ktc_noise(plates, temperature, plate):
     """Differential kT/C of one channel, whose two sides each hold one DAC's plates; routes left out."""
-    side = sum(plates.values()) * PLATE_FARAD
+    side = sum(plates.values()) * plate
     return float(np.sqrt(2.0 * BOLTZMANN * (temperature + 273.15) / side))
 
 
@@ -122,6 +173,7 @@ def channel(measured, steps, up_steps, references, ktc, noise):
         ktc_noise_v=ktc,
         comparator_offset_v=-measured["threshold_v"],
         comparator_noise_v=noise,
+        threshold_slope=measured["threshold_slope"],
         dac_steps_v=tuple(steps),
         dac_up_steps_v=tuple(up_steps),
         reference_span_error=tuple(references),
@@ -129,12 +181,20 @@ def channel(measured, steps, up_steps, references, ktc, noise):
 
 
 def dc_error(channels, codes):
-    """Largest difference between the model's and the transistors' DC codes, and the table of them."""
+    """Largest difference between the model's and the transistors' DC codes, and the table of them.
+
+    Each channel must have sent as many codes as it has levels, half of them
+    with each pn value.
+    """
     rows = []
     for index, name in enumerate("ab"):
         levels = LEVELS[index::2]
         if len(codes[name]) < len(levels):
             raise ValueError(f"channel {name} sent {len(codes[name])} codes, {len(levels)} expected")
+        polarities = [pn for _, pn in codes[name][:len(levels)]]
+        if sorted(polarities) != [0] * (len(levels) // 2) + [1] * (len(levels) // 2):
+            raise ValueError(f"channel {name}'s codes came with pn {polarities}; "
+                             f"{len(levels) // 2} of each value are needed")
         for level, (code, pn) in zip(levels, codes[name]):
             model = int(adc.dc_codes(channels[name], level, pn)[0])
             rows.append((name, level, pn, code, model))
@@ -147,7 +207,9 @@ def common_parts(settings):
     write_spiceinit(run_dir)
     plates = blocks.dac_plates(Path(settings["SIGNOFF_NETLIST"]).read_text())
     noise = comparator_noise(run_dir, settings["SIGNOFF_HEADER"], settings["SIGNOFF_NETLIST"])
-    ktc = ktc_noise(plates, float(settings["SIGNOFF_TEMP"]))
+    plate = plate_farad(Path(settings["SIGNOFF_HEADER"]).read_text())
+    ktc = ktc_noise(plates, float(settings["SIGNOFF_TEMP"]), plate)
+    print(f"MIM plate {plate * 1e15:.4f} fF in this corner")
     print(f"comparator noise {noise * 1e6:.0f} uV rms (an estimate from .noise), kT/C {ktc * 1e6:.0f} uV rms")
     return run_dir, plates, noise, ktc
 
@@ -174,9 +236,9 @@ def main():
     span = float(settings["SIGNOFF_VREFP"]) - float(settings["SIGNOFF_VREFN"])
     run_dir, plates, noise, ktc = common_parts(settings)
 
-    block_log = simulate(write_deck("benches/model_blocks.sp", run_dir,
-                                    settings["SIGNOFF_HEADER"], settings["SIGNOFF_NETLIST"]), run_dir)
-    measured = blocks.channel_blocks(block_log)
+    block_log = simulate(write_deck("benches/model_blocks.sp", run_dir, settings["SIGNOFF_HEADER"],
+                                    settings["SIGNOFF_NETLIST"], {"hold_level": blocks.HOLD_LEVEL}), run_dir)
+    measured = blocks.channel_blocks(block_log, vdd, span)
 
     levels = {f"level{k + 1}": level for k, level in enumerate(LEVELS)}
     simulate(write_deck("benches/model_codes.sp", run_dir,
@@ -194,7 +256,8 @@ def main():
         print(f"dc code {name} at {level:+.4f} V, pn {pn}: transistors {code}, model {model}")
     for name in "ab":
         sampler = measured[name]["sampler"]
-        print(f"channel {name}: threshold {measured[name]['threshold_v'] * 1e3:.2f} mV, "
+        print(f"channel {name}: threshold {measured[name]['threshold_v'] * 1e3:.3f} mV "
+              f"and {measured[name]['threshold_slope'] * 1e3:+.2f} mV a volt of DAC move, "
               f"bit 8 steps {measured[name]['step8'] * 1e3:.2f} mV down, "
               f"{measured[name]['step8_up'] * 1e3:.2f} mV up, "
               + ", ".join(f"pn {pn} gain {sampler[pn]['gain']:.4f} pedestal {sampler[pn]['offset_v'] * 1e3:.3f} mV "

@@ -8,12 +8,20 @@ from model.capture import decode_codes, read_figure
 
 CLOCK_PERIOD = 6.25e-9
 RAMP_SLOPE = 0.25e9
-RAMP_LEVEL = 0.5
 DAC_BITS = 9
-RAMP_FIRST_EDGE = 12.5e-9
+SEARCH_DECISIONS = 10
+SEARCH_RESOLUTION = 0.1e-3
 
-# block-run frames of each pn value: rising and falling through 0 V, rising through +0.5 V, falling through -0.5 V
-FRAMES = {0: (1, 2, 3, 4), 1: (5, 6, 7, 8)}
+# The block runs' DC level. It is about one bit-8 step, so the search frames
+# leave a few mV for the threshold search once bit 8 has moved.
+HOLD_LEVEL = 0.3885
+
+# block-run frames of each pn value: rising and falling ramps through 0 V, then +HOLD_LEVEL, -HOLD_LEVEL and 0 V
+FRAMES = {0: (1, 2, 3, 4, 5), 1: (7, 8, 9, 10, 11)}
+BLOCK_FRAMES = 11
+
+# frames with a bit-8 move and a threshold search: down (m1) from +HOLD_LEVEL, up (m0) from -HOLD_LEVEL
+SEARCH_FRAMES = (3, 6)
 
 
 def dac_plates(netlist_text):
@@ -61,59 +69,111 @@ def drawn_dac_steps(plates, span):
 def sampler(values, channel):
     """Gain, pedestal, second-order term and instant of a channel's sampler, per pn value.
 
-    The chopper inverts the held difference for pn 1. Each pn value has four
-    frames: a rising and a falling ramp through 0 V, which give the pedestal
-    and the instant, and a rising ramp through +0.5 V and a falling one through
-    -0.5 V, which give the gain and the second-order term.
+    The chopper inverts the held difference for pn 1. Each pn value has five
+    frames: a rising and a falling ramp through 0 V, which give the instant,
+    and three DC levels, which give the pedestal, the gain and the
+    second-order term. On a ramp a picosecond of the run's own timing error
+    moves the held value by 0.25 mV, so the DC terms come from DC levels.
     """
     result = {}
-    for pn, (rise0, fall0, rise1, fall1) in FRAMES.items():
+    for pn, (rise, fall, high, low, zero) in FRAMES.items():
         sign = 1.0 if pn == 0 else -1.0
-        held = [values[f"held_{channel}{frame}"] for frame in (rise0, fall0, rise1, fall1)]
-        pedestal = (held[0] + held[1]) / 2.0
-        gain = 1.0
-        for _ in range(3):
-            instant = sign * (held[0] - held[1]) / (2.0 * gain * RAMP_SLOPE)
-            reach = RAMP_LEVEL + RAMP_SLOPE * instant
-            gain = sign * (held[2] - held[3]) / (2.0 * reach)
-        second = sign * (held[2] + held[3] - 2.0 * pedestal) / (2.0 * reach ** 2)
+        held = {name: values[f"held_{channel}{frame}"]
+                for name, frame in (("rise", rise), ("fall", fall), ("high", high), ("low", low), ("zero", zero))}
+        pedestal = held["zero"]
+        gain = sign * (held["high"] - held["low"]) / (2.0 * HOLD_LEVEL)
         if not 0.8 < gain < 1.2:
             raise ValueError(f"channel {channel} pn {pn}: sampler gain {gain:.3f} is not a sampler's")
+        second = sign * (held["high"] + held["low"] - 2.0 * pedestal) / (2.0 * HOLD_LEVEL ** 2)
+        instant = sign * (held["rise"] - held["fall"]) / (2.0 * gain * RAMP_SLOPE)
         result[pn] = {"gain": gain, "offset_v": pedestal, "second": second, "skew_s": instant}
     return result
 
 
-def comparator_threshold(values, channel):
-    """Input at which the channel's comparator turns, from the tracking ramp."""
-    edge = values[f"first_edge_{channel}_ns"] * 1e-9
-    if edge < RAMP_FIRST_EDGE + CLOCK_PERIOD / 2:
-        raise ValueError(f"comparator {channel} decided 1 at the ramp's first edge; its threshold is below the ramp")
-    return (values[f"above_{channel}"] + values[f"below_{channel}"]) / 2.0
+def decision_level(voltage, vdd):
+    """A decision as the comparator's latch gave it: 1, 0, or an error when dec sits between the rails."""
+    if voltage > 0.9 * vdd:
+        return 1
+    if voltage < 0.1 * vdd:
+        return 0
+    raise ValueError(f"dec read {voltage:.3f} V with vdd at {vdd:.3f} V, neither a 0 nor a 1")
+
+
+def search_threshold(values, channel, frame, vdd):
+    """Held difference at which the comparator turned in one search on the held plates.
+
+    The threshold lies between the highest difference decided 0 and the
+    lowest decided 1. A search that leaves them further apart than
+    SEARCH_RESOLUTION fails, and so does one whose decisions cross by more.
+    A smaller crossing lies within the search's own error, and the threshold
+    is then taken between the two as well.
+    """
+    held = [values[f"search{frame}_{channel}{k}"] for k in range(SEARCH_DECISIONS)]
+    decided = [decision_level(values[f"decision{frame}_{channel}{k}"], vdd) for k in range(SEARCH_DECISIONS)]
+    lows = [level for level, decision in zip(held, decided) if decision == 0]
+    highs = [level for level, decision in zip(held, decided) if decision == 1]
+    if not lows or not highs:
+        raise ValueError(f"comparator {channel} decided {decided[0]} all through the search of frame {frame}; "
+                         "its threshold lies outside the search's range")
+    below, above = max(lows), min(highs)
+    if below - above > SEARCH_RESOLUTION:
+        raise ValueError(f"comparator {channel} decided 0 at {below * 1e3:.3f} mV "
+                         f"but 1 at {above * 1e3:.3f} mV in frame {frame}")
+    if above - below > SEARCH_RESOLUTION:
+        raise ValueError(f"comparator {channel}'s search of frame {frame} ended {(above - below) * 1e3:.3f} mV wide")
+    return (below + above) / 2.0
+
+
+def comparator_threshold(values, channel, vdd):
+    """The comparator's threshold with the DAC at rest, and how it moves with the DAC.
+
+    The threshold depends on the DAC's state: it moves by slope times the
+    difference that the moves have taken off the held plates so far. The two
+    searches, after a bit-8 move down and one up, give both.
+    """
+    moved = {}
+    for frame in SEARCH_FRAMES:
+        threshold = search_threshold(values, channel, frame, vdd)
+        moved[frame] = (values[f"held_{channel}{frame}"] - threshold, threshold)
+    (down, at_down), (up, at_up) = moved[SEARCH_FRAMES[0]], moved[SEARCH_FRAMES[1]]
+    if not down > 0.0 > up:
+        raise ValueError(f"channel {channel}: the searches' DAC moves were {down * 1e3:.1f} and {up * 1e3:.1f} mV, "
+                         "not one down and one up")
+    slope = (at_down - at_up) / (down - up)
+    return at_down - slope * down, slope
 
 
 def block_values(log_text):
-    names = [f"held_{c}{k}" for c in "ab" for k in range(1, 9)]
-    names += [f"moved_{c}{k}" for c in "ab" for k in (3, 7)]
-    names += [f"{what}_{c}" for c in "ab" for what in ("above", "below")]
-    names += [f"first_edge_{c}_ns" for c in "ab"]
+    names = [f"held_{c}{k}" for c in "ab" for k in range(1, BLOCK_FRAMES + 1)]
+    names += [f"{what}_{c}{k}" for c in "ab" for what in ("moved", "span") for k in SEARCH_FRAMES]
+    names += [f"{what}{frame}_{c}{k}" for c in "ab" for what in ("search", "decision")
+              for frame in SEARCH_FRAMES for k in range(SEARCH_DECISIONS)]
     values = {name: read_figure(log_text, name) for name in names}
     if not all(np.isfinite(list(values.values()))):
         raise ValueError("a block figure is not finite")
     return values
 
 
-def channel_blocks(log_text):
-    """Every channel's sampler, bit-8 step and comparator threshold."""
+def channel_blocks(log_text, vdd, span):
+    """Every channel's sampler, bit-8 steps, and comparator threshold and its slope.
+
+    Each bit-8 step is scaled to the nominal reference span, because the
+    model applies the span error at each decision itself.
+    """
     values = block_values(log_text)
-    return {
-        channel: {
+    result = {}
+    for channel in "ab":
+        steps = [(values[f"held_{channel}{frame}"] - values[f"moved_{channel}{frame}"])
+                 * span / values[f"span_{channel}{frame}"] for frame in SEARCH_FRAMES]
+        threshold, slope = comparator_threshold(values, channel, vdd)
+        result[channel] = {
             "sampler": sampler(values, channel),
-            "step8": values[f"held_{channel}3"] - values[f"moved_{channel}3"],
-            "step8_up": values[f"moved_{channel}7"] - values[f"held_{channel}7"],
-            "threshold_v": comparator_threshold(values, channel),
+            "step8": steps[0],
+            "step8_up": -steps[1],
+            "threshold_v": threshold,
+            "threshold_slope": slope,
         }
-        for channel in "ab"
-    }
+    return result
 
 
 def decision_times(capture, channel, vdd):

@@ -69,6 +69,18 @@ def test_reference_span_error_scales_the_moves():
     assert list(adc.dc_codes(adc.nominal_channel(reference_span_error=(0.5,) + (0.0,) * 9), levels, 0)) == [767, 768]
 
 
+def test_threshold_slope_follows_the_dac_move():
+    # At 100.3 and 99.8 LSB the DAC has moved about +100 LSB by the last
+    # decision, so a slope of 0.004 lifts the threshold by 0.4 LSB there.
+    levels = np.array([100.3, 99.8]) * LSB
+    assert list(adc.dc_codes(adc.nominal_channel(), levels, 0)) == [612, 611]
+    assert list(adc.dc_codes(adc.nominal_channel(threshold_slope=0.004), levels, 0)) == [611, 611]
+    assert list(adc.dc_codes(adc.nominal_channel(threshold_slope=-0.004), levels, 0)) == [612, 612]
+    assert list(adc.dc_codes(adc.nominal_channel(threshold_slope=0.002), levels, 0)) == [612, 611]
+    # the crossed pair moves the DAC the other way and dechopping turns the code back
+    assert list(adc.dc_codes(adc.nominal_channel(threshold_slope=0.004), levels, 1)) == [611, 611]
+
+
 def test_doubled_msb_step_breaks_the_codes():
     steps = list(adc.ideal_steps())
     steps[8] *= 2

@@ -51,11 +51,10 @@ def test_steps_follow_the_plates_and_the_measured_step():
 def held_values(channel, gain, pedestal, instant, second):
     """Held differences the block deck would measure for a known sampler."""
     values = {}
-    slope, level = blocks.RAMP_SLOPE, blocks.RAMP_LEVEL
+    slope, level = blocks.RAMP_SLOPE, blocks.HOLD_LEVEL
     for pn, frames in blocks.FRAMES.items():
         sign = 1.0 if pn == 0 else -1.0
-        inputs = [slope * instant[pn], -slope * instant[pn],
-                  level + slope * instant[pn], -level - slope * instant[pn]]
+        inputs = [slope * instant[pn], -slope * instant[pn], level, -level, 0.0]
         for frame, value in zip(frames, inputs):
             values[f"held_{channel}{frame}"] = sign * (gain[pn] * value + second[pn] * value ** 2) + pedestal[pn]
     return values
@@ -75,6 +74,18 @@ def test_sampler_recovers_a_known_sampler():
     assert found[1]["second"] == pytest.approx(-1e-3, abs=1e-4)
 
 
+def test_pedestal_does_not_follow_the_ramps_timing():
+    # the falling ramp sampled 4 ps later than the rising one
+    values = held_values("b", gain=(1.0, 1.0), pedestal=(0.1e-3, 0.1e-3), instant=(-230e-12, -230e-12),
+                        second=(0.0, 0.0))
+    rise, fall = blocks.FRAMES[0][:2]
+    values[f"held_b{fall}"] -= blocks.RAMP_SLOPE * 4e-12
+    found = blocks.sampler(values, "b")
+    assert found[0]["offset_v"] == pytest.approx(0.1e-3, abs=1e-9)
+    assert found[0]["second"] == pytest.approx(0.0, abs=1e-9)
+    assert found[0]["skew_s"] == pytest.approx(-228e-12, abs=0.01e-12)
+
+
 def test_sampler_that_does_not_invert_for_pn_1_fails():
     values = held_values("b", gain=(1.0, 1.0), pedestal=(0.0, 0.0), instant=(0.0, 0.0), second=(0.0, 0.0))
     for frame in blocks.FRAMES[1]:
@@ -83,61 +94,138 @@ def test_sampler_that_does_not_invert_for_pn_1_fails():
         blocks.sampler(values, "b")
 
 
-def test_threshold_lies_between_the_edges_around_the_turn():
-    values = {"first_edge_a_ns": 81.25, "above_a": 4.4e-3, "below_a": 2.9e-3}
-    assert blocks.comparator_threshold(values, "a") == pytest.approx(3.65e-3)
-    values["first_edge_a_ns"] = 12.5
+def search(threshold, start, vdd=1.2, steps=tuple(8e-3 / 1.9 ** k for k in range(9))):
+    """Held differences and dec voltages of a search whose step shrinks 1.9 times after each decision."""
+    held, decided = [start], []
+    for step in steps + (None,):
+        decided.append(held[-1] > threshold)
+        if step is not None:
+            held.append(held[-1] - step if decided[-1] else held[-1] + step)
+    return held, [vdd if decision else 0.0 for decision in decided]
+
+
+def search_values(channel, frame, threshold, start):
+    held, dec = search(threshold, start)
+    values = {f"search{frame}_{channel}{k}": level for k, level in enumerate(held)}
+    values.update({f"decision{frame}_{channel}{k}": level for k, level in enumerate(dec)})
+    return values
+
+
+@pytest.mark.parametrize("threshold, start", [(1.234e-3, -0.7e-3), (-4.321e-3, 2.5e-3), (9.87e-3, 0.3e-3)])
+def test_search_finds_the_threshold(threshold, start):
+    values = search_values("a", 3, threshold, start)
+    assert blocks.search_threshold(values, "a", 3, 1.2) == pytest.approx(threshold, abs=0.04e-3)
+
+
+def test_search_takes_the_closest_decisions_whatever_their_order():
+    # 0 at -1.0 and 1 at -0.94 bound the turn, wherever they come in the search
+    held = [-0.7e-3, -15e-3, -0.94e-3, -1.0e-3, -3e-3, 5e-3, -0.97e-3, -0.95e-3, -2e-3, -0.99e-3]
+    dec = [1, 0, 1, 0, 0, 1, 0, 1, 0, 0]
+    values = {f"search3_b{k}": level for k, level in enumerate(held)}
+    values.update({f"decision3_b{k}": 1.2 * level for k, level in enumerate(dec)})
+    assert blocks.search_threshold(values, "b", 3, 1.2) == pytest.approx(-0.96e-3)
+    reordered = {f"search3_b{k}": level for k, level in enumerate(reversed(held))}
+    reordered.update({f"decision3_b{k}": 1.2 * level for k, level in enumerate(reversed(dec))})
+    assert blocks.search_threshold(reordered, "b", 3, 1.2) == pytest.approx(-0.96e-3)
+
+
+def test_search_whose_closest_decisions_cross_slightly_takes_their_middle():
+    values = search_values("a", 5, 0.93e-3, 0.9e-3)
+    values.update({"search5_a8": 0.928e-3, "decision5_a8": 0.0, "search5_a9": 0.902e-3, "decision5_a9": 1.2})
+    assert blocks.search_threshold(values, "a", 5, 1.2) == pytest.approx(0.915e-3, abs=1e-6)
+
+
+def test_search_that_does_not_bracket_fails():
+    values = search_values("a", 5, 30e-3, 0.0)
     with pytest.raises(ValueError):
-        blocks.comparator_threshold(values, "a")
+        blocks.search_threshold(values, "a", 5, 1.2)
+    crossed = search_values("a", 5, 1e-3, 0.0)
+    crossed["search5_a8"], crossed["decision5_a8"] = 5e-3, 0.0
+    with pytest.raises(ValueError):
+        blocks.search_threshold(crossed, "a", 5, 1.2)
+    wide = search_values("a", 5, 1e-3, 0.0)
+    for k in range(5, blocks.SEARCH_DECISIONS):
+        wide[f"search5_a{k}"], wide[f"decision5_a{k}"] = 3e-3, 1.2
+    with pytest.raises(ValueError):
+        blocks.search_threshold(wide, "a", 5, 1.2)
+    between = search_values("a", 5, 1e-3, 0.0)
+    between["decision5_a6"] = 0.6
+    with pytest.raises(ValueError):
+        blocks.search_threshold(between, "a", 5, 1.2)
+
+
+@pytest.mark.parametrize("slope", [-2.5e-3, 1.5e-3])
+def test_threshold_and_slope_from_the_two_searches(slope):
+    # held +0.3876 V and -0.3877 V, threshold 0.2 mV at rest
+    down, up = blocks.SEARCH_FRAMES
+    values = {f"held_a{down}": 0.3876, f"held_a{up}": -0.3877}
+    for frame, held in ((down, 0.3876), (up, -0.3877)):
+        moved = held / (1.0 + slope)
+        values.update(search_values("a", frame, 0.2e-3 + slope * moved, 0.0))
+    threshold, found = blocks.comparator_threshold(values, "a", 1.2)
+    assert threshold == pytest.approx(0.2e-3, abs=0.05e-3)
+    assert found == pytest.approx(slope, abs=0.1e-3)
+    values[f"held_a{up}"] = 0.3877
+    with pytest.raises(ValueError):
+        blocks.comparator_threshold(values, "a", 1.2)
+
+
+def block_log(**changes):
+    values = {f"held_{c}{k}": 0.1 for c in "ab" for k in range(1, blocks.BLOCK_FRAMES + 1)}
+    values.update({f"{what}_{c}{k}": 0.0 for c in "ab" for what in ("moved", "span") for k in blocks.SEARCH_FRAMES})
+    for channel in "ab":
+        for frame in blocks.SEARCH_FRAMES:
+            values.update(search_values(channel, frame, 0.0, 0.0))
+    values.update(changes)
+    return "\n".join(f"{name} = {value}" for name, value in values.items() if value is not None)
 
 
 def test_block_log_without_a_figure_fails():
-    lines = [f"held_{c}{k} = 0.1" for c in "ab" for k in range(1, 9)]
-    lines += ["moved_a3 = 0.0", "moved_b3 = 0.0", "moved_a7 = 0.0", "moved_b7 = 0.0"]
-    lines += [f"{what}_{c} = 1e-3" for c in "ab" for what in ("above", "below")]
-    lines += ["first_edge_a_ns = 50"]
+    name = f"search{blocks.SEARCH_FRAMES[1]}_b8"
     with pytest.raises(ValueError):
-        blocks.block_values("\n".join(lines))
-    assert blocks.block_values("\n".join(lines + ["first_edge_b_ns = 60"]))["first_edge_b_ns"] == 60.0
+        blocks.block_values(block_log(**{name: None}))
+    assert blocks.block_values(block_log(**{name: 60}))[name] == 60.0
 
 
-def synthetic_capture(span_errors, channel="a", conversions=2, vdd=1.2, nominal=0.8):
-    step = blocks.CLOCK_PERIOD / 8
-    time = np.arange(0, 300e-9, step)
-    capture = {"time": time}
-    for name in "ab":
-        capture[f"cen_{name}"] = np.zeros_like(time)
-        capture[f"refp_{name}"] = np.full_like(time, 1.0)
-        capture[f"refn_{name}"] = np.full_like(time, 0.2)
-    phase = np.mod(time + step / 2, blocks.CLOCK_PERIOD) - step / 2
-    edges = np.flatnonzero(np.isclose(phase, 0.0, atol=step / 4))
-    starts = [2, 18][:conversions]
-    for start in starts:
-        for decision in range(10):
-            index = edges[start + decision]
-            capture[f"cen_{channel}"][index - 2:index + 3] = vdd
-            capture[f"refp_{channel}"][index + 1] = 1.0 + span_errors[decision] * nominal
-    return capture
+def test_steps_are_scaled_to_the_nominal_span():
+    # the span 1% short where A's step down is read, so that step is 1% longer at the full span
+    values = {}
+    for channel in "ab":
+        values.update(held_values(channel, gain=(0.998, 0.998), pedestal=(0.0, 0.0), instant=(-230e-12, -230e-12),
+                                  second=(0.0, 0.0)))
+    down, up = blocks.SEARCH_FRAMES
+    for channel in "ab":
+        values[f"held_{channel}{down}"], values[f"held_{channel}{up}"] = 0.3876, -0.3876
+        values[f"moved_{channel}{down}"], values[f"moved_{channel}{up}"] = 0.3876 - 0.3886, -0.3876 + 0.3886
+        values[f"span_{channel}{down}"] = values[f"span_{channel}{up}"] = 0.8
+    values[f"span_a{down}"] = 0.792
+    found = blocks.channel_blocks(block_log(**values), 1.2, 0.8)
+    assert found["a"]["step8"] == pytest.approx(0.3886 / 0.99)
+    assert found["a"]["step8_up"] == pytest.approx(0.3886)
+    assert found["b"]["step8"] == pytest.approx(0.3886)
 
 
-def test_reference_errors_per_decision():
-    errors = np.linspace(-2e-3, 3e-3, 10)
-    found = blocks.reference_errors(synthetic_capture(errors), "a", 1.2, 0.8)
-    assert found == pytest.approx(errors, abs=1e-9)
-    with pytest.raises(ValueError):
-        blocks.reference_errors(synthetic_capture(errors), "b", 1.2, 0.8)
+# pn of each channel's codes after reset, as the logic gives them
+POLARITIES = {"a": (1, 0, 0, 1), "b": (1, 0, 1, 0)}
+
+
+def model_codes(channel):
+    codes = {}
+    for index, name in enumerate("ab"):
+        levels = bench.LEVELS[index::2]
+        codes[name] = [(int(adc.dc_codes(channel, level, pn)[0]), pn) for level, pn in zip(levels, POLARITIES[name])]
+    return codes
 
 
 @pytest.mark.parametrize("worse", ["a", "b"])
 def test_dc_error_is_the_worst_of_either_channel(worse):
     channel = adc.nominal_channel()
-    codes = {}
-    for index, name in enumerate("ab"):
-        levels = bench.LEVELS[index::2]
-        codes[name] = [(int(adc.dc_codes(channel, level, 0)[0]), 0) for level in levels]
-    codes[worse][-1] = (codes[worse][-1][0] + 3, 0)
+    codes = model_codes(channel)
+    code, pn = codes[worse][-1]
+    codes[worse][-1] = (code + 3, pn)
     other = "b" if worse == "a" else "a"
-    codes[other][0] = (codes[other][0][0] - 1, 0)
+    code, pn = codes[other][0]
+    codes[other][0] = (code - 1, pn)
     error, rows = bench.dc_error({"a": channel, "b": channel}, codes)
     assert error == 3
     assert len(rows) == len(bench.LEVELS)
@@ -147,6 +235,15 @@ def test_dc_error_needs_every_code():
     channel = adc.nominal_channel()
     with pytest.raises(ValueError):
         bench.dc_error({"a": channel, "b": channel}, {"a": [(700, 0)], "b": []})
+
+
+@pytest.mark.parametrize("name", ["a", "b"])
+def test_dc_error_needs_two_codes_of_each_pn(name):
+    channel = adc.nominal_channel()
+    codes = model_codes(channel)
+    codes[name] = [(code, 0) for code, _ in codes[name]]
+    with pytest.raises(ValueError):
+        bench.dc_error({"a": channel, "b": channel}, codes)
 
 
 def test_drawn_steps_follow_the_plate_counts():
