@@ -369,16 +369,28 @@ the layout script's findings are open and listed in ``signoff/pending``.
      - logic bench and logic_reset (each wrong reset value fails on a scratch
        copy)
    * - 32
-     - MODEL32
+     - At typical without mismatch the model read 915 against the
+       transistors' 916 at +0.6137 V (A, pn 1) and 235 against 234 at
+       -0.4211 V (B, pn 1), errors of opposite sign that a 0.9986 scale on the
+       DAC steps fitted.
      - serious
-     - MODEL32FIX
-     - model_agreement
+     - There was no scale error: the model's residue followed the
+       transistors' within 0.1 mV at every decision. The comparator's
+       threshold moves with the DAC's state on the floating top plates, by
+       about -2.4 mV a volt at typical, which looks like every move falling
+       0.24% short. The block run searches the threshold to 0.1 mV on the held
+       plates after a bit-8 move down and after one up, and the model moves
+       its threshold with the DAC.
+     - model_agreement (at most 1 LSB at every corner and sample in the
+       model bench's runs)
    * - 33
      - The agreement compared one DC code a channel, and in the run read both
        codes had pn 1.
      - moderate
-     - MODEL33FIX
-     - model_agreement
+     - Eight DC levels from 0.19 to 0.70 V of either sign, four a channel,
+       two with each pn value; the bench fails when a channel's codes do not
+       come with two of each pn.
+     - model_agreement; ``tests/test_model_bench.py``
    * - 34
      - The gain estimate was cited as the LMS of Eq. 10, which needs an
        injected PN. It is the blind power ratio of Section V-B (upper half of

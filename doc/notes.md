@@ -187,3 +187,21 @@ The early-edges run clocks the logic from a copy of the bench clock that leads t
 
 ## Window trials must keep the other channel's track clear of the edge
 With trials every six cycles in the track bench, channel B's track began 3.1 ns before A's sampling edge, and A's held error at its edge reached 55 LSB at fast. With B four cycles after A, as the logic spaces them, the error fell to 0.004 LSB.
+
+## Model agreement: the threshold moves with the DAC
+At typical without mismatch the model read 915 where the transistors read 916 at +0.6137 V (channel A, pn 1), and 235 against 234 at -0.4211 V (channel B, pn 1), which a scale of 0.9986 on the DAC steps fitted. A run of the codes deck that kept the top plates showed that the steps and held values were right: the model's residue followed the transistors' within 0.1 mV at each decision, under trap with the 0.78 ns ceiling, with a 0.1 ns ceiling and under gear alike. The misses were the comparator's. A decided 0 on +0.93 mV and B decided 1 on -0.20 mV, while the tracking staircase had put both thresholds within 0.5 mV of 0 V. On floating plates the threshold moves with the DAC's state, by -2.46 mV (A) and -2.34 mV (B) for each volt that the DAC has taken off the held difference at typical, so to the comparator every move looks 0.24% short. At slow it moves by -0.2 to -0.65 mV a volt and at fast by -2.3 to -2.7. The block deck now searches the threshold on the held plates after a bit-8 move down and after one up, and the model moves its threshold with the DAC. What makes the threshold depend on the DAC's state has not been traced.
+
+## Model bench: threshold search on the held plates
+The bench moves the held difference by widening or narrowing the channel's reference span while bit 8 is moved, which leaves the common mode alone. The span follows its pins with a time constant near 1.3 ns at typical, and in the first search a step had not settled while the comparator decided, so the search ended 0.19 mV wide. The pins now lead the knob by 1.3 ns times its slope, each step is 1.9 times the next instead of twice so that later steps can make up for one that fell short, and the first step gets an extra clk cycle. The searches then ended 0.007 to 0.059 mV wide at every corner. Decisions that cross by less than the 0.1 mV resolution are taken as the search's own error, because crossings of 0.026 mV (gear) and 0.029 mV (slow) were seen.
+
+## Model bench: first sample of the crossed pair
+In the first block deck with the search frames, channel B's first pn 1 frame held 0.42 mV more than A's, which on the 0.25 V/ns ramp is a sampling instant 1.7 ps later. Under gear it was A's that was off, by 1.1 mV. The next pn 1 frame agreed within 0.01 mV on both channels. It is the first sample that the crossed gate stages take after power-up, so the upward search frame now takes it, because its held value there only sets the size of the DAC move.
+
+## Model bench: pedestal from the ramps
+An intermediate block deck took each pedestal as the mean of a rising and a falling ramp. At slow, mismatch sample 3, the model's SFDR then fell to 64.5 dB against the stretch row's 68 dB, set by channel B's pn 1 second-order term of -4.6e-3 per volt; without the second-order terms it read 82.4 dB. On a ramp a picosecond of the run's own timing error moves a held value by 0.25 mV, and at slow without mismatch the two channels' pn 1 pedestals, which the mirrored layout makes equal, read 0.205 and -0.078 mV. Each pn value now has a DC frame at 0 V for the pedestal and DC frames at either sign for the gain and the second-order term, and the ramps give the sampling instant alone. The two pedestals then both read 0.099 mV at typical, and the slow sample reads 82.9 dB.
+
+## Model bench: block run stopped under trap
+The block deck of typical mismatch sample 1 stopped with 'timestep too small' at node bond_pa, 1 ns after channel B's arm rose in its first pn 1 ramp. It stopped at the same instant with plain reference sources in place of the search knobs and with a 1 Gohm leak on the knobs, so the search is not the cause. The deck now damps trap with xmu 0.45, and all nine samples completed. xmu 0.49 and undamped trap with a 0.2 ns step also got through that sample, but neither was run on every sample, and the damping has not been checked against the reference settings.
+
+## Old model bench ran out of record with the new logic
+With win one edge later and the code leaving at its 3 ns late edge, the old codes deck's 280 ns ended about 0.4 ns before channel B's second code pulse closed, and the bench failed with "no code of channel b". The new deck runs to 583 ns for four codes a channel.
