@@ -479,6 +479,41 @@ def record(out_dir):
     def both(bench, name, digits=2):
         return " | ".join(shown(figure(bench, corner, name), digits) for corner in CORNERS)
 
+    def sample_rows(bench, samples, cells_of):
+        """A row for each sample that the runs printed: its label, its offset and each corner's cells."""
+        rows = []
+        for label, name in samples:
+            offset = either(bench, name + "_offset_ns")
+            if offset is None:
+                continue
+            cells = [cell for corner in CORNERS for cell in cells_of(corner, name)]
+            rows.append(f"| {label} | {offset:.3f} | " + " | ".join(cells) + " |")
+        return rows
+
+    def channel_samples(prefix, channels="ab", count=16):
+        return [(f"{channel.upper()}{index}", f"{prefix}_{channel}{index}")
+                for channel in channels for index in range(count)]
+
+    def arm_cells(corner, name):
+        early = figure("window_arm", corner, name + "_early")
+        return ["none" if early is None else ("yes" if early else "no"),
+                shown(figure("window_arm", corner, name + "_shift_ps"), 1)]
+
+    def cen_cells(corner, name):
+        count = figure("window_clock", corner, name + "_pulses")
+        expected = figure("window_clock", corner, name + "_expected")
+        return ["none" if count is None else f"{count:.0f} of {expected:.0f}",
+                shown(figure("window_clock", corner, name + "_narrowest_ns"), 3),
+                shown(figure("window_clock", corner, name + "_shift_ps"), 1)]
+
+    def run_cells(corner, name):
+        return [shown(figure("window_clock", corner, name + "_clock_narrowest_ns"), 3),
+                shown(figure("window_clock", corner, name + "_idle_peak_v"), 4)]
+
+    def win_cells(corner, name):
+        return [shown(figure("window_track", corner, name + "_settle_ns")),
+                shown(figure("window_track", corner, name + "_edge_error_lsb"), 4)]
+
     def arm_trial(offset, item):
         """Name of the figure of the arm sample nearest offset (ns), within 0.01 ns."""
         for channel in "ab":
@@ -539,18 +574,7 @@ def record(out_dir):
               "a sample whose latch was reset early has none.", "",
               "| Sample | arm (ns) | reset early, slow | shift (ps), slow | reset early, fast | shift (ps), fast |",
               "|---|---|---|---|---|---|"]
-    for channel in "ab":
-        for index in range(16):
-            name = f"arm_{channel}{index}"
-            offset = either("window_arm", name + "_offset_ns")
-            if offset is None:
-                continue
-            cells = []
-            for corner in CORNERS:
-                early = figure("window_arm", corner, name + "_early")
-                cells += ["none" if early is None else ("yes" if early else "no"),
-                          shown(figure("window_arm", corner, name + "_shift_ps"), 1)]
-            lines.append(f"| {channel.upper()}{index} | {offset:.3f} | " + " | ".join(cells) + " |")
+    lines += sample_rows("window_arm", channel_samples("arm"), arm_cells)
     lines.append("")
 
     lines += ["## cen", "",
@@ -560,47 +584,16 @@ def record(out_dir):
               "| Window | cen (ns) | pulses, slow | narrowest (ns), slow | shift (ps), slow "
               "| pulses, fast | narrowest (ns), fast | shift (ps), fast |",
               "|---|---|---|---|---|---|---|---|"]
-    for channel in "ab":
-        for index in range(16):
-            name = f"cen_{channel}{index}"
-            offset = either("window_clock", name + "_offset_ns")
-            if offset is None:
-                continue
-            cells = []
-            for corner in CORNERS:
-                count = figure("window_clock", corner, name + "_pulses")
-                expected = figure("window_clock", corner, name + "_expected")
-                cells += ["none" if count is None else f"{count:.0f} of {expected:.0f}",
-                          shown(figure("window_clock", corner, name + "_narrowest_ns"), 3),
-                          shown(figure("window_clock", corner, name + "_shift_ps"), 1)]
-            lines.append(f"| {channel.upper()}{index} | {offset:.3f} | " + " | ".join(cells) + " |")
+    lines += sample_rows("window_clock", channel_samples("cen"), cen_cells)
     lines += ["", "| run stop | run (ns) | narrowest clk_int pulse (ns), slow | idle peak (V), slow "
               "| narrowest clk_int pulse (ns), fast | idle peak (V), fast |", "|---|---|---|---|---|---|"]
-    for index in range(8):
-        name = f"run{index}"
-        offset = either("window_clock", name + "_offset_ns")
-        if offset is None:
-            continue
-        cells = []
-        for corner in CORNERS:
-            cells += [shown(figure("window_clock", corner, name + "_clock_narrowest_ns"), 3),
-                      shown(figure("window_clock", corner, name + "_idle_peak_v"), 4)]
-        lines.append(f"| {index} | {offset:.3f} | " + " | ".join(cells) + " |")
+    lines += sample_rows("window_clock", [(str(index), f"run{index}") for index in range(8)], run_cells)
     lines.append("")
 
     lines += ["## win and pn", "",
               "| Sample of A | win (ns) | settled after (ns), slow | error at the edge (LSB), slow "
               "| settled after (ns), fast | error at the edge (LSB), fast |", "|---|---|---|---|---|---|"]
-    for index in range(16):
-        name = f"win_a{index}"
-        offset = either("window_track", name + "_offset_ns")
-        if offset is None:
-            continue
-        cells = []
-        for corner in CORNERS:
-            cells += [shown(figure("window_track", corner, name + "_settle_ns")),
-                      shown(figure("window_track", corner, name + "_edge_error_lsb"), 4)]
-        lines.append(f"| A{index} | {offset:.3f} | " + " | ".join(cells) + " |")
+    lines += sample_rows("window_track", channel_samples("win", channels="a"), win_cells)
     lines += ["", "pn against win on channel B, the lead negative where pn moves first:", "",
               "| Sample of B | pn less win (ns) | deselected gate (V), slow | deselected gate (V), fast |",
               "|---|---|---|---|"]
