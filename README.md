@@ -53,7 +53,7 @@ A 64-code record scatters SNDR by about 0.8 dB rms with the tone's phase, so the
 
 The codes carry a gain error common to both channels, because the top plate's own parasitic capacitance attenuates every DAC step. In this CI run a +0.3137 V input read 718 at typical against an ideal 712.8 (wake bench), so the DAC steps reach the top plate at 0.975 of their ideal size and the code's full scale is 1.56 Vpp. An AC run of one top plate in hold at typical gives 2.22 pF of DAC capacitance and, with the schematic core, 59 fF of parasitics (2.7%): 20 fF of the DAC's route estimate, about 39 fF of switch junctions and comparator input, to which the drawn core adds about 14 fF of wiring. The aim of under 2% of C_T is therefore missed. The first cut's route estimate was 100 fF; it is now taken from the kit's TopMetal1 capacitance for about 200 um of route. The gain error costs no SNDR at the 1.4 Vpp test level, and the background gain matching equalises the two channels.
 
-Each reference pin has a MOS switch of about 4 ohm held on between the pin and the channel's decoupling. It damps the bond's resonance with the decoupling, so the reference error at each decision is at most 0.35 LSB over the corners (converter bench), and it also cut the CPU time of the benches of the top by a quarter to a third. Every bench of the top runs at reltol 1e-4 with trap integration and chgtol 1e-13, while the comparator benches keep gear. `make settings-check` compares the converter's 64 codes under these settings with a run at reltol 1e-4 and gear on separate DAC plates (doc/settings_check.md, run of 2026-12-20). No code moved by more than 1 LSB, 8 of the 64 moved by 1 LSB, and SNDR read 60.78 dB against 59.93 dB. Power read 176.9 uW against 158.4 uW, so the power figure under trap reads about 12% above the reference, on the safe side of its row.
+Each reference pin has a MOS switch of about 4 ohm held on between the pin and the channel's decoupling. It damps the bond's resonance with the decoupling, so the reference error at each decision is at most 0.35 LSB over the corners (converter bench), and it also cut the CPU time of the benches of the top by a quarter to a third. Every bench of the top runs at reltol 1e-4 with trap integration and chgtol 1e-13, while the comparator benches keep gear. The model's block run damps trap with xmu 0.45, because undamped trap stopped one of its mismatch samples with 'timestep too small' at a reference bond (doc/notes.md); that damping has not been checked against the reference settings. `make settings-check` compares the converter's 64 codes under these settings with a run at reltol 1e-4 and gear on separate DAC plates (doc/settings_check.md, run of 2026-12-20). No code moved by more than 1 LSB, 8 of the 64 moved by 1 LSB, and SNDR read 60.78 dB against 59.93 dB. Power read 176.9 uW against 158.4 uW, so the power figure under trap reads about 12% above the reference, on the safe side of its row.
 
 Most of the sleep current is drawn from the references (3.2 of 5.5 uA at typical and 12.7 of 14.2 uA at fast, both at 85 C), where the gate leakage of the decoupling and the leakage of the DAC drivers add up. They have not been measured apart yet. The wake bench sleeps for about 25 ns, long enough for the logic to stop but far too short to show the boost capacitors drooping through leakage over a long sleep.
 
