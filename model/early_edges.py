@@ -43,7 +43,7 @@ def sample_checks(capture, clock, vdd, channel):
     """Each fall of sample must come at the rising clk edge after arm, the fourth after win.
 
     early counts falls ahead of that edge, off_cycle falls at another edge than
-    the third after win, missing the arms that no fall followed.
+    the fourth after win, missing the arms that no fall followed.
     """
     time = capture["time"]
     # the latches settle from the power-up state before the first clk fall
