@@ -48,36 +48,37 @@ The comparator decisions dec_a and dec_b are settled 0.3 ns before the falling e
 
 ## Sleep and wake
 
-Raise sleep to stop the converter. Each channel finishes the frame in progress, then run falls, the clock is gated at its first stage, every switch is off and the DAC drivers hold their reset state. Nothing is biased, so the sleep current is leakage alone. Lower sleep to wake up. After the two-flop synchroniser one channel, picked by a bit of the PN source, starts at its cycle 0 and the other joins at its own cycle 0, eight cycles later. The lead channel's first code is out within about 119 ns of the wake edge and the other's within 169 ns. Each channel's first sample after a wake reuses the pn of its last sample before sleep, so a DC input gives the same code across a sleep. The PN source and the correction's estimates are kept through sleep, so there is no new warm-up after a wake.
+Raise sleep to stop the converter. Each channel finishes the frame in progress, then run falls, the clock is gated at its first stage, every switch is off and the DAC drivers hold their reset state. Nothing is biased, so the sleep current is leakage alone. Lower sleep to wake up. After the two-flop synchroniser one channel, picked by a bit of the PN source, starts at its cycle 0 and the other joins at its own cycle 0, eight cycles later. The lead channel's first code is out within about 121 ns of the wake edge and the other's within 171 ns. Each channel's first sample after a wake reuses the pn of its last sample before sleep, so a DC input gives the same code across a sleep. The PN source and the correction's estimates are kept through sleep, so there is no new warm-up after a wake.
 
-doc/wake_codes.png shows the codes of both channels around the wake bench's two wakes (CI run of commit a0574a6, typical, drawn by `make datasheet-curves`). A leads at the first wake and B at the second, and every code reads 718 for the +0.3137 V input.
+doc/wake_codes.png shows the codes of both channels around the wake bench's two wakes (CI run of commit 8942a0e, typical, drawn by `make datasheet-curves`). A leads at the first wake and B at the second, and every code reads 718 for the +0.3137 V input.
 
 ## Results
 
-The figures come from the CI run of commit a0574a6 on 2026-12-21, on the extracted core with the DAC on its schematic, at typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -20 C) and fast (ff, 1.32 V, 85 C). The source column says whether a figure comes from the model, from a transistor bench of the whole converter, or from a block's own bench.
+The figures come from the CI run of commit 8942a0e on 2026-12-21, on the extracted core with the DAC on its schematic, at typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -20 C) and fast (ff, 1.32 V, 85 C). The benches drive every logic output at the late edge of its window. The source column says whether a figure comes from the model, from a transistor bench of the whole converter, or from a block's own bench.
 
 | Quantity | Condition | Typical | Worst | Limit | Source |
 |---|---|---|---|---|---|
-| SNDR after correction | 9.30 MHz, 1.4 Vpp, 3 mismatch samples a corner | 59.4 to 59.8 dB | 56.9 dB (slow) | at least 54 dB | model |
-| SFDR after correction | same | 71.8 to 80.5 dB | 68.4 dB (slow) | at least 68 dB (stretch) | model |
-| SNDR before correction | 9.0625 MHz, 1.4 Vpp, 64 codes | 60.2 dB | 59.8 dB (slow) | at least 56 dB typical, 54 dB every corner | transistors, converter bench |
-| SFDR before correction | same | 69.1 dB | 66.9 dB (slow) | | transistors, converter bench |
-| Power | 20 MS/s, analog and reference supplies | 211 uW | 265 uW (fast) | at most 400 uW | transistors, converter bench |
-| First code after wake | lead channel / other channel | 119 / 169 ns | 169 ns | at most 200 ns | transistors, wake bench |
+| SNDR after correction | 9.30 MHz, 1.4 Vpp, 3 mismatch samples a corner | 59.0 to 60.0 dB | 58.8 dB (slow) | at least 54 dB | model |
+| SFDR after correction | same | 82.9 to 83.8 dB | 76.8 dB (fast) | at least 68 dB (stretch) | model |
+| SNDR before correction | 9.0625 MHz, 1.4 Vpp, 64 codes | 60.1 dB | 60.0 dB (slow) | at least 56 dB typical, 54 dB every corner | transistors, converter bench |
+| SFDR before correction | same | 69.9 dB | 66.1 dB (slow) | | transistors, converter bench |
+| Power | 20 MS/s, analog and reference supplies | 215 uW | 267 uW (fast) | at most 400 uW | transistors, converter bench |
+| First code after wake | lead channel / other channel | 121 / 171 ns | 171 ns | at most 200 ns | transistors, wake bench |
 | Code error across a sleep | DC input | 0 LSB | 0 LSB | at most 4 LSB | transistors, wake bench |
 | Sleep current | 85 C | 3.5 uA | 13.8 uA (fast) | at most 1 uA (stretch, unmet) | transistors, sleep bench |
 | Sampling skew between the channels | every pn pair, 20 mismatch samples a corner | 6.9 ps worst | 13.5 ps (slow) | at most 10 ps (unmet) | extracted core, skew bench |
 | Track-and-hold SFDR | 9.3 MHz, one channel, worse pn value | 90.3 dB | 79.8 dB (slow) | at least 64 dB | extracted core, track_hold bench |
 | Comparator decision | 1 mV, slow | | 1.27 ns | at most 2 ns | extracted comparator |
 | Comparator offset | sigma of 30 samples | 2.67 mV | | at most 6 mV | extracted comparator |
-| Comparator noise | input-referred, an estimate from .noise | 214 uV rms | 265 uV rms (fast) | at most 0.4 mV | schematic input pair, model bench |
-| Model against transistors | DC codes of either channel | 1 LSB | 2 LSB (fast, sample 3) | at most 1.5 LSB (unmet at one sample) | model bench |
+| Comparator noise | input-referred, an estimate from .noise | 212 to 214 uV rms | 267 uV rms (fast) | at most 0.4 mV | schematic input pair, model bench |
+| kT/C noise | differential, from the corner's MIM capacitance | 61 uV rms | 70 uV rms (fast) | | model bench |
+| Model against transistors | 4 DC codes of each channel, two with each pn value | 1 LSB | 1 LSB | at most 1.5 LSB | model bench |
 
-The skew, the model's agreement at one sample and the sleep current miss their limits; signoff/pending gives each with its reason.
+The skew and the sleep current miss their limits; signoff/pending gives each with its reason.
 
 ## Gain error
 
-The top plate's own parasitic capacitance (switch junctions, comparator input, routes) attenuates every DAC step, so the codes have a gain error that is common to both channels. The model bench measures the step of bit 8 on the transistors: 388.5 mV at typical, 389.4 mV at slow and 387.4 mV at fast, against 400.8 mV for the drawn plates alone. The full scale of the code is therefore about 1.55 Vpp instead of 1.6 Vpp, a gain of about 1.03 codes for an ideal code (for example, +0.3137 V reads 718 in the wake bench against an ideal 712.8). The background correction matches the two channels to each other and leaves this common gain; a system that needs absolute gain calibrates it once.
+The top plate's own parasitic capacitance (switch junctions, comparator input, routes) attenuates every DAC step, so the codes have a gain error that is common to both channels. The model bench measures the step of bit 8 on the transistors: 388.5 mV at typical, 389.4 mV at slow and 387.4 mV at fast, against 400.8 mV for the drawn plates alone (CI run of commit 8942a0e, sample 1 of each corner). The full scale of the code is therefore about 1.55 Vpp instead of 1.6 Vpp, a gain of about 1.03 codes for an ideal code (for example, +0.3137 V reads 718 in the wake bench against an ideal 712.8). The background correction matches the two channels to each other and leaves this common gain; a system that needs absolute gain calibrates it once.
 
 ## Background correction
 
@@ -101,8 +102,8 @@ A sensor whose bursts hold only an echo at a fixed delay after each wake is the 
 
 ## Model
 
-The model (model/adc.py) converts each sample the way the transistors do. For each channel and pn value it holds the sampler's gain, pedestal, second-order term and sampling instant. It adds kT/C noise from the DAC's plate count and the comparator's threshold and noise, and it makes the ten decisions with the DAC steps read from the netlist's plate counts, scaled to the measured step of bit 8 (separately for up and down moves), and with the reference span error measured at each decision. The comparator noise is an estimate from .noise on the input pair, because ngspice's devices are silent in a transient run.
+The model (model/adc.py) converts each sample the way the transistors do. For each channel and pn value it holds the sampler's gain, pedestal, second-order term and sampling instant. It adds kT/C noise from the DAC's plate count and the corner's MIM capacitance, and the comparator's threshold and noise, and it makes the ten decisions with the DAC steps read from the netlist's plate counts, scaled to the measured step of bit 8 (separately for up and down moves), and with the reference span error measured at each decision. The comparator's threshold moves with the DAC's state, because the top plates float while the DAC moves: at typical it moves by about -2.2 to -2.5 mV for each volt that the moves have taken off the held difference, and at slow by about -0.5 mV a volt. The model moves its threshold the same way. The comparator noise is an estimate from .noise on the input pair, because ngspice's devices are silent in a transient run.
 
-The model bench (`signoff sim signoff/drytwin.toml model`) takes these parameters from its own short runs of the extracted top at the corner and mismatch sample it runs at. A block run tracks a staircase to find each comparator's threshold, then samples rising and falling ramps through 0 V and through 0.5 V either side with each pn value, and moves bit 8 down and up. A codes run then lets the logic convert two DC levels, +0.6137 V on channel A and -0.4211 V on channel B, after dropping each channel's first code, and the bench reports the largest difference between those codes and the model's as dc_error_lsb. Both runs put drytwin_top first in the netlist, so the kit draws the same mismatch for its devices in both.
+The model bench (`signoff sim signoff/drytwin.toml model`) takes these parameters from its own short runs of the extracted top at the corner and mismatch sample it runs at. A block run holds DC levels of 0 V and 0.3885 V either side with each pn value for the sampler's pedestal, gain and second-order term, and samples a rising and a falling ramp through 0 V for its instant. After a bit-8 move down and one up, it searches each comparator's threshold on the held plates with ten decisions to better than 0.1 mV, which gives the threshold and its slope against the DAC's state. A codes run then lets the logic convert eight DC levels from 0.19 to 0.70 V of either sign, four on each channel, two of them with each pn value, and the bench reports the largest difference between those codes and the model's as dc_error_lsb. Both runs put drytwin_top first in the netlist, so the kit draws the same mismatch for its devices in both.
 
-The model's sampler nonlinearity is the static part, from held values at 0 V and 0.5 V either side. The part that grows with frequency is not in the model; the track-and-hold bench measures it (its SFDR is in the results table).
+The model's sampler nonlinearity is the static part, from held DC levels. The part that grows with frequency is not in the model; the track-and-hold bench measures it (its SFDR is in the results table).
