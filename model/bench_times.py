@@ -114,8 +114,12 @@ def table(found):
                          f"| {budget_text} | {sum(mine):.0f} |")
             total += sum(mine)
     budget = TOTAL_BUDGET_MINUTES * speed
+    two_cores = total / 2 / 60
+    landing = ", beyond the 120 minutes within which a CI run must finish to land" if two_cores > 120 else ""
     lines += ["", f"All ngspice runs together took {total:.0f} s ({total / 60:.0f} minutes), against the plan's "
-                  f"{TOTAL_BUDGET_MINUTES} minutes for CI's runs on the reference machine, {budget:.0f} minutes here."]
+                  f"{TOTAL_BUDGET_MINUTES} minutes for CI's runs on the reference machine, {budget:.0f} minutes here. "
+                  f"On 8 cores they need at least {total / 8 / 60:.0f} minutes of wall time, and on 2 cores of "
+                  f"this speed at least {two_cores:.0f}{landing}."]
     return "\n".join(lines)
 
 

@@ -81,3 +81,13 @@ def test_speed_needs_one_converter_run(tmp_path):
     write_run(tmp_path, "skew", "typical", [40.0])
     with pytest.raises(ValueError, match="converter"):
         bench_times.table(bench_times.runs(tmp_path))
+
+
+def test_two_cores_of_this_speed(tmp_path):
+    write_run(tmp_path, "converter", "typical", [430.0])
+    text = bench_times.table(bench_times.runs(tmp_path))
+    assert "at least 1 minutes of wall time, and on 2 cores of this speed at least 4." in text
+    for sample in range(100):
+        write_run(tmp_path, "skew", f"slow_sample_{sample}", [200.0])
+    text = bench_times.table(bench_times.runs(tmp_path))
+    assert "at least 43 minutes of wall time, and on 2 cores of this speed at least 170, beyond the 120" in text
