@@ -69,6 +69,8 @@ layout/drytwin_core.py draws the core with klayout.db and IHP's PCells, one devi
 
 `make overstress` prints the largest terminal voltage of every sampler device over a conversion at the fast corner (doc/overstress.md). It reads 2.153 V against vdda + 0.1 V = 1.42 V: in the deselected switch-gate stage, the pass device's gate node follows the boosted plate while the switch gate sits at vss, so four devices of that stage see the input plus vdda. This rule is not met yet and stands in signoff/pending. `make crossed-corners` runs each block's shortest bench at ss and 85 C, ff at -20 C and 1.08 V, tt with worst-case and with best-case passives, and sf and fs at 1.08 V and -20 C (doc/crossed_corners.md). Every block held its rows at every crossing. The only failure was a wake run at ss and 85 C, which stopped with 'timestep too small' near its end, as one mismatch sample of `make wake-mismatch` did at typical. The first four crossings ran on the schematic core and sf and fs on an extracted core of an earlier layout.
 
+`make window-edges` shows by block runs at slow and fast what sets each edge of the logic's output windows (doc/window_edges.md, run of 2026-12-21 on commit d03e74b's benches). Every late edge holds. A move at 1.5 ns settles to 0.25 LSB by the next decision with 0.11 ns to spare at slow, and an arm at 1.5 ns delays the sampling instant at slow by 5.9 ps, a shift that both channels share. The routed logic's two arms reach their pins 5 ps apart, so that shift adds well under 0.1 ps of skew (doc/notes.md). `make early-edges` runs the converter at fast with every output at the early edge of its window (doc/early_edges.md): no sampling latch was reset early and no comparator clock glitched.
+
 ## Using it
 
 | Command | What it does |
