@@ -86,17 +86,19 @@ The correction works on dout, dout_pn and dout_ch. For each channel it keeps the
 
 The offset estimate errs by the signal's rms over the square root of the samples averaged, about 0.08 LSB at 1.4 Vpp after 2^24 samples a channel (1.7 s of running at 20 MS/s). The model warms the correction up over 2^24 samples a channel before it measures, and keeps both estimates across sleep, so a sensor that bursts briefly reaches that convergence over the sum of its bursts.
 
-doc/model_convergence.png shows both estimates settling on the model bench's 9.30 MHz tone, with the parameters of the CI run's model bench at typical, sample 1. Both settle within about 10^6 samples a channel (0.1 s of running at 20 MS/s); the gain estimate then stays about 0.02% from the factor that matches the channels. doc/model_spectra.png shows a record of 4096 codes of the same model before correction (SNDR 47.0 dB, the chopped offsets spread as noise) and after it (59.6 dB). The spur left at 1.4 MHz is the sampler's second harmonic folded about fs; it does not flip with pn, so the correction does not touch it. Both pictures are drawn by `make datasheet-curves` from that run's folder.
+doc/model_convergence.png shows both estimates settling on the model bench's 9.30 MHz tone, with the parameters of the CI run's model bench at typical, sample 1 (commit 8942a0e). Both settle within about 10^6 samples a channel (0.1 s of running at 20 MS/s); the gain estimate then stays about 0.05% from the factor that matches the channels' sampler gains and DAC steps. doc/model_spectra.png shows a record of 4096 codes of the same model before correction (SNDR 46.0 dB, the chopped offsets spread as noise) and after it (SNDR 59.0 dB, SFDR 82.9 dB). Both pictures are drawn by `make datasheet-curves` from that run's folder.
 
 ### Known limits
 
-Blind gain matching takes any difference between the two channels' signal power for a gain difference, so it needs an input whose power is the same on even and odd samples over the averaging window ("An Introduction to High Sample Rate Nyquist Analog-to-Digital Converters", Section V-F). Two cases break that, and the model shows both (model/correction.py). The table is made by `make datasheet-curves` from the CI run's model bench at typical, sample 1.
+Blind gain matching takes any difference between the two channels' signal power for a gain difference, so it needs an input whose power is the same on even and odd samples over the averaging window ("An Introduction to High Sample Rate Nyquist Analog-to-Digital Converters", Section V-F). Two cases break that, and the model shows both (model/correction.py). The table is made by `make datasheet-curves` from the CI run's model bench at typical, sample 1 (commit 8942a0e).
 
 | Case | Gain factor on B | Factor that matches | SNDR after | SFDR after |
 |---|---|---|---|---|
-| echo locked to the wake, lead drawn at random, 524,288 bursts of 64 | 0.9992 | 0.9995 | 58.1 dB | 71.7 dB |
-| echo locked to the wake, A always leading, 4,000 bursts of 64 | 15.8902 | 0.9995 | 1.1 dB | 1.1 dB |
-| tone at fs/4, phase 60 degrees | 1.7023 | 0.9995 | 11.7 dB | 11.7 dB |
+| echo locked to the wake, lead drawn at random, 524,288 bursts of 64 | 0.9981 | 0.9998 | 58.5 dB | 64.4 dB |
+| echo locked to the wake, A always leading, 4,000 bursts of 64 | 15.4042 | 0.9998 | 7.8 dB | 14.3 dB |
+| tone at fs/4, phase 60 degrees | 1.7023 | 0.9998 | 14.7 dB | 17.5 dB |
+
+Through the 1 + z^-1 filter of Fig. 17, which the correction does not use, the codes of the fs/4 case give 0.4847 against 0.9998.
 
 A sensor whose bursts hold only an echo at a fixed delay after each wake is the first case. Because the logic draws the lead channel at random at each wake, the echo's power falls on both channels alike on average, and the estimate only wanders, by about the square root of the burst length over twice the window (0.14% rms for bursts of 64 samples). How much that costs depends on the channels' own mismatch: with the parameters of an earlier model bench run at slow the same case read 52.9 dB, below the 54 dB of the specification. Had the logic always started with A, the estimate would have run away (second row). A tone at fs/4 with a fixed phase puts different powers on the two channels for ever, and the estimate goes wrong by |tan(phase)| (third row). The paper's 1 + z^-1 filter nulls each channel's own Nyquist rate, so it takes that tone out of both powers, and the estimate is then set by what is left, noise and the residue of each offset estimate, not by the gains. It no longer follows the tone's phase, but it does not follow a true gain difference either: with A's gain 5% high and a tone at fs/4 and 45 degrees, the filtered estimate read 1.71 after 2^14 samples against a true 1.05 (`correction.quarter_rate_tone` with seed 2, run by hand on the nominal model). The correction leaves the filter out, because it changes nothing at any other frequency and does not make the fs/4 case right. The estimates should only be updated on inputs that are busy on both channels, for example on the bursts' noise and not on a lone echo; the model does not do this yet.
 
