@@ -1,5 +1,6 @@
 """Run times of a `signoff run`, from the rusage line that every ngspice run of its benches prints."""
 
+import math
 import re
 import sys
 from dataclasses import dataclass
@@ -61,17 +62,12 @@ def runs(root):
     if not (root / "spec").is_dir():
         raise ValueError(f"{root} holds no spec folder of a signoff run")
     found = []
-    for log in sorted(root.rglob("*.log")):
-        if log.name not in RUN_LOGS:
-            continue
-        folder = log.parent
+    for folder in sorted({log.parent for name in RUN_LOGS for log in root.rglob(name)}):
         parts = folder.relative_to(root).parts
         if "spec" not in parts or folder.name == "spec":
             continue
         bench = parts[parts.index("spec") + 1]
         fault = parts[parts.index("faults") + 1] if "faults" in parts else ""
-        if any(run.bench == bench and run.name == folder.name and run.fault == fault for run in found):
-            continue
         seconds = float("nan") if bench in NOT_NGSPICE else run_seconds(folder)
         found.append(Run(bench, folder.name, fault, seconds))
     if not found:
@@ -99,8 +95,8 @@ def table(found):
         "|---|---|---|---|---|---|",
     ]
     total = 0.0
-    benches = sorted({run.bench for run in found}, key=lambda bench: -sum(
-        run.seconds for run in found if run.bench == bench and run.seconds == run.seconds))
+    benches = sorted({run.bench for run in found}, key=lambda bench: (-sum(
+        run.seconds for run in found if run.bench == bench and not math.isnan(run.seconds)), bench))
     for bench in benches:
         for fault in sorted({run.fault for run in found if run.bench == bench}):
             mine = [run.seconds for run in found if run.bench == bench and run.fault == fault]

@@ -7,7 +7,7 @@ import numpy as np
 
 from model.capture import read_capture
 from model.window_edges import (RUNT_FRACTION, TRACK_RISES, Clock, WindowError, corner_value, crossings,
-                                outside_peak, pulses, require)
+                                outside_peak, pulses, read_figures, require, shown)
 
 GROUPS = {
     "moves": ["m1_a8", "m0_a8", "m1_a0", "m0_a0", "m1_b8", "m0_b8", "m1_b0", "m0_b0"],
@@ -167,8 +167,6 @@ LABELS = {
 
 def record(run_dir):
     """The record's tables from the run's post.log."""
-    from model.window_edges import read_figures, shown
-
     figures = read_figures(os.path.join(run_dir, "post.log"))
     if not figures:
         return "The run printed no figures.\n"
