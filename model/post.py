@@ -6,7 +6,7 @@ import sys
 
 from model import window_edges
 
-BENCHES = ("track_hold", "converter", "wake", "early_edges") + window_edges.BENCHES
+BENCHES = ("track_hold", "converter", "wake", "powerup", "early_edges") + window_edges.BENCHES
 
 
 def main(argv):
