@@ -1,8 +1,9 @@
 Drytwin converter bench: the whole converter and its logic at 20 MS/s
 * A coherent 1.4 Vpp tone, 29 cycles in 64 codes (9.0625 MHz). The first code
-* of each channel is dropped, because its sample is taken before the boosters
-* have charged, then 64 are kept. Power is the mean over 32 frames of the kept
-* window, of every supply and reference source, each counted as |V I|.
+* of each channel is dropped, so that the record holds the converter in its
+* steady run (the power-up bench judges the first codes), then 64 are kept.
+* Power is the mean over 32 frames of the kept window, of every supply and
+* reference source, each counted as |V I|.
 .include $ROOT/spice/drytwin_core.spice
 .include $ROOT/spice/drytwin_top.spice
 .include $ROOT/benches/converter_harness.spice

@@ -1,11 +1,12 @@
 Drytwin model bench: transistor DC codes of both channels at stepped levels
 * The model command includes the corner's header and netlist ahead of this
 * deck and sets level1 to level8. A samples every 100 ns from 50 ns and B
-* 50 ns after A. Each channel's first sample only warms up its boosters and
-* its code is dropped. The next four samples of each channel take the levels
-* in turn (A level1, B level2, A level3 and so on), and the input steps
-* halfway between samples. After reset the logic's pn gives each channel two
-* of these samples with pn 0 and two with pn 1; the command checks it.
+* 50 ns after A. Each channel's first code, taken at 0 V, is dropped (the
+* power-up bench judges the first codes). The next four samples of each
+* channel take the levels in turn (A level1, B level2, A level3 and so on),
+* and the input steps halfway between samples. After reset the logic's pn
+* gives each channel two of these samples with pn 0 and two with pn 1; the
+* command checks it.
 .include $ROOT/spice/drytwin_top.spice
 .include $ROOT/benches/converter_harness.spice
 

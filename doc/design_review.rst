@@ -453,3 +453,9 @@ the layout script's findings are open and listed in ``signoff/pending``.
      - minor
      - 12-bit corrected codes, about 76 uV rms, booked.
      - sndr_model, computed on the 12-bit codes
+   * - 45
+     - A sampling latch that powered up set kept its boosters in track
+       through reset and sleep, and the first codes read up to 273 LSB off.
+     - serious
+     - run low holds the latch reset.
+     - powerup_code_error, latches set and reset, every corner

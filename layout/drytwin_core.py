@@ -1005,7 +1005,8 @@ clock_dn    n 1.5 0.13 1  ckc     ckc_n   vss     sub
 latch_qa    n 1   0.13 1  q       set_n   q_mid   sub
 latch_qb    n 1   0.13 1  q_mid   q_n     vss     sub
 latch_na    n 1   0.13 1  q_n     reset_n qn_mid  sub
-latch_nb    n 1   0.13 1  qn_mid  q       vss     sub
+latch_nb    n 1   0.13 1  qn_mid  q       qn_low  sub
+latch_nc    n 1   0.13 1  qn_low  run     vss     sub
 drive1_n    n 0.6 0.13 1  q_buf   q       vss     sub
 drive2_n    n 1.5 0.13 1  sample  q_buf   vss     sub
 win_n       n 0.5 0.13 1  set_n   win     vss     sub
@@ -1027,6 +1028,7 @@ latch_qpa   p 1   0.13 1  q       set_n   vdda    vdda
 latch_qpb   p 1   0.13 1  q       q_n     vdda    vdda
 latch_npa   p 1   0.13 1  q_n     reset_n vdda    vdda
 latch_npb   p 1   0.13 1  q_n     q       vdda    vdda
+latch_npc   p 1   0.13 1  q_n     run     vdda    vdda
 drive1_p    p 1.2 0.13 1  q_buf   q       vdda    vdda
 drive2_p    p 3   0.13 2  sample  q_buf   vdda    vdda
 win_p       p 1   0.13 1  set_n   win     vdda    vdda
@@ -1047,7 +1049,7 @@ def draw_phase():
     channels = {}
     for suffix in ("a", "b"):
         ports = {net: net + "_" + suffix for net in ("win", "arm", "cen", "sample", "strike", "ckc")}
-        channels[suffix] = renamed(PHASE_CHANNEL, suffix + ".", dict(ports, clk_int="clk_int"))
+        channels[suffix] = renamed(PHASE_CHANNEL, suffix + ".", dict(ports, clk_int="clk_int", run="run"))
     centre = renamed(PHASE_BUFFER, "", {})
     for device in centre:
         device["mirror"] = device["name"].endswith("1")

@@ -13,18 +13,30 @@ xna out a mid vss sg13_lv_nmos w={wn} l=0.13u
 xnb mid b vss vss sg13_lv_nmos w={wn} l=0.13u
 .ends drytwin_phase_nand
 
+.subckt drytwin_phase_nand3 a b c out vdda vss wn=1u wp=1u
+xpa out a vdda vdda sg13_lv_pmos w={wp} l=0.13u
+xpb out b vdda vdda sg13_lv_pmos w={wp} l=0.13u
+xpc out c vdda vdda sg13_lv_pmos w={wp} l=0.13u
+xna out a mid vss sg13_lv_nmos w={wn} l=0.13u
+xnb mid b low vss sg13_lv_nmos w={wn} l=0.13u
+xnc low c vss vss sg13_lv_nmos w={wn} l=0.13u
+.ends drytwin_phase_nand3
+
 * One channel's sampling latch and comparator clock. sample is set while win is
 * high and reset by the first clk_int edge while arm is high; it then stays low
 * whatever clk does, so only that one clk edge sets the sampling instant.
-.subckt drytwin_phase_channel clk_int win arm cen sample strike ckc vdda vss
+.subckt drytwin_phase_channel clk_int run win arm cen sample strike ckc vdda vss
 xwin win set_n vdda vss drytwin_phase_inverter
 xarm1 arm arm_n vdda vss drytwin_phase_inverter
 xarm2 arm_n arm_int vdda vss drytwin_phase_inverter
 
-* sampling latch, which holds the switches off for the rest of the frame
+* Sampling latch, which holds the switches off for the rest of the frame. run
+* low holds it reset, because a latch left set from power-up keeps the boosters
+* in their track phase, so they never charge and the first sample after the
+* wake is taken on unboosted switches.
 xreset clk_int arm_int reset_n vdda vss drytwin_phase_nand wn=1u wp=1u
 xlatch_q set_n q_n q vdda vss drytwin_phase_nand wn=1u wp=1u
-xlatch_qn reset_n q q_n vdda vss drytwin_phase_nand wn=1u wp=1u
+xlatch_qn reset_n q run q_n vdda vss drytwin_phase_nand3 wn=1u wp=1u
 
 * Strike: clk AND arm, a nand and a driver straight to the sampler's discharge
 * devices. They are the only stages of the sampling edge that the other channel
@@ -55,6 +67,6 @@ xgate clk run clk_n vdda vss drytwin_phase_nand wn=8u wp=6u
 xbuffer clk_n clk_int vdda vss drytwin_phase_inverter wn=4u wp=8u
 
 * both channel paths hang on clk_int, routed as mirror images in the core
-xchannel_a clk_int win_a arm_a cen_a sample_a strike_a ckc_a vdda vss drytwin_phase_channel
-xchannel_b clk_int win_b arm_b cen_b sample_b strike_b ckc_b vdda vss drytwin_phase_channel
+xchannel_a clk_int run win_a arm_a cen_a sample_a strike_a ckc_a vdda vss drytwin_phase_channel
+xchannel_b clk_int run win_b arm_b cen_b sample_b strike_b ckc_b vdda vss drytwin_phase_channel
 .ends drytwin_phase

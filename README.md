@@ -59,11 +59,11 @@ Most of the sleep current is drawn from the references (3.2 of 5.5 uA at typical
 
 ### The sampling edge
 
-Each channel's sampling instant comes from its strike node: one NAND of the shared, buffered clock with the channel's arm, settled 3.1 ns ahead of the edge, and one driver, which go straight to the discharge devices of all four switch-gate stages of the channel's sampler. Nothing else lies in the edge's path, and pn only chooses which stage was on during the track. The set-reset latch that makes sample now only holds the switches off for the rest of the frame and runs the boosters' charge phase. The booster's kick is cut by arm 3.1 ns before the edge, so at the edge only the switch gate's own fall releases the pass device. On the schematic this brought the worst of the 20 slow samples from 16.42 to 9.67 ps. On the drawn core the crossed switch first sampled 7.8 ps after the straight one at slow, with no mismatch, because its gate-stage nets carried 2 to 4 fF more wiring; with the two stages of each leg drawn as mirror images the nominal skew at slow is 1.98 ps. With mismatch the row is still missed at slow, as the table says. The remaining spread comes mostly from the strike stages and from the switches' own threshold mismatch, which their Ron against the top plate (about 150 ps) turns into timing.
+Each channel's sampling instant comes from its strike node: one NAND of the shared, buffered clock with the channel's arm, settled 3.1 ns ahead of the edge, and one driver, which go straight to the discharge devices of all four switch-gate stages of the channel's sampler. Nothing else lies in the edge's path, and pn only chooses which stage was on during the track. The set-reset latch that makes sample now only holds the switches off for the rest of the frame and runs the boosters' charge phase. run low holds it reset, so in reset and sleep the boosters charge whatever state the latch powered up in. The booster's kick is cut by arm 3.1 ns before the edge, so at the edge only the switch gate's own fall releases the pass device. On the schematic this brought the worst of the 20 slow samples from 16.42 to 9.67 ps. On the drawn core the crossed switch first sampled 7.8 ps after the straight one at slow, with no mismatch, because its gate-stage nets carried 2 to 4 fF more wiring; with the two stages of each leg drawn as mirror images the nominal skew at slow is 1.98 ps. With mismatch the row is still missed at slow, as the table says. The remaining spread comes mostly from the strike stages and from the switches' own threshold mismatch, which their Ron against the top plate (about 150 ps) turns into timing.
 
 ### The drawn core
 
-layout/drytwin_core.py draws the core with klayout.db and IHP's PCells, one device at a time. Each block is two rows (NMOS under the vss rail, PMOS on their wells) with a channel of Metal2 tracks, one track per net at a fixed pitch, reached by straight vertical wires, and the devices come from a table per block in the script. Channel A is the mirror image of channel B about the phase drivers, so every extracted net of A equals its twin in B; each comparator's input pair and each sampler's straight and crossed stages are drawn as mirror images too. The core is 28,731 um2, DRC clean in the kit's KLayout deck and LVS clean by Magic and netgen, block by block and whole (`signoff run signoff/core.toml`). doc/layout_core.png is the core, drawn by `make layout-picture`. The benches of the top simulate the core as `make extracted` writes it: Magic's capacitance-only extraction through `signoff extract`, with the parallel fingers of each device merged back into one device (layout/merge_fingers.py), because Magic writes every finger of a PCell as a device of its own and the 600 devices made every bench of the top slower. The planted layout fault (tests/faults/missing_clock_via.patch) leaves out the via of channel B's comparator clock route, and LVS catches it.
+layout/drytwin_core.py draws the core with klayout.db and IHP's PCells, one device at a time. Each block is two rows (NMOS under the vss rail, PMOS on their wells) with a channel of Metal2 tracks, one track per net at a fixed pitch, reached by straight vertical wires, and the devices come from a table per block in the script. Channel A is the mirror image of channel B about the phase drivers, so every extracted net of A equals its twin in B; each comparator's input pair and each sampler's straight and crossed stages are drawn as mirror images too. The core is 28,948 um2, DRC clean in the kit's KLayout deck and LVS clean by Magic and netgen, block by block and whole (`signoff run signoff/core.toml`). doc/layout_core.png is the core, drawn by `make layout-picture`. The benches of the top simulate the core as `make extracted` writes it: Magic's capacitance-only extraction through `signoff extract`, with the parallel fingers of each device merged back into one device (layout/merge_fingers.py), because Magic writes every finger of a PCell as a device of its own and the 600 devices made every bench of the top slower. The planted layout fault (tests/faults/missing_clock_via.patch) leaves out the via of channel B's comparator clock route, and LVS catches it.
 
 ### Checks outside CI
 

@@ -2,7 +2,7 @@
 
 Drytwin is a 10-bit, 20 MS/s analog-to-digital converter for IHP SG13G2, built from two 10 MS/s SAR channels (A and B) that sample a shared differential input in turn. Each channel samples through bootstrapped switches, and a pseudo-random bit (pn) picks the straight or the crossed switch pair for every sample. The logic undoes that sign in the code, so each channel's offset appears in its codes multiplied by pn. A background correction outside the macro takes out the offsets and matches the channels' gains. The converter is made for a burst-mode time-of-flight sensor that sleeps between bursts, so its first code after a wake is good.
 
-The macro is the drawn core (both samplers, both comparators, the phase drivers), four capacitive DAC sides with their reference decoupling, and the control logic drytwin_ctrl in SystemVerilog. The correction is a model in model/correction.py; it is not in the logic yet. The drawn core measures 373.7 by 76.9 um (28,731 um2); doc/layout_core.png shows it, with channel A mirrored from channel B about the phase drivers.
+The macro is the drawn core (both samplers, both comparators, the phase drivers), four capacitive DAC sides with their reference decoupling, and the control logic drytwin_ctrl in SystemVerilog. The correction is a model in model/correction.py; it is not in the logic yet. The drawn core measures 376.5 by 76.9 um (28,948 um2); doc/layout_core.png shows it, with channel A mirrored from channel B about the phase drivers.
 
 ## Pins
 

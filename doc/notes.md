@@ -205,3 +205,7 @@ The block deck of typical mismatch sample 1 stopped with 'timestep too small' at
 
 ## Old model bench ran out of record with the new logic
 With win one edge later and the code leaving at its 3 ns late edge, the old codes deck's 280 ns ended about 0.4 ns before channel B's second code pulse closed, and the bench failed with "no code of channel b". The new deck runs to 583 ns for four codes a channel.
+
+## Sampling latch kept its power-up state
+Nothing reset the sampling latch of the phase drivers while the converter was in reset or asleep: win and arm are low there and run holds clk_int low, so both of the latch's inputs stay idle and it keeps the state it powered up in. A latch that powers up set holds sample high, so the channel's boosters stay in their track phase and never charge, and the first track after the wake runs on switches whose gates are not boosted. Every bench of the top dropped each channel's first code, and the block benches hold arm high until the first clk fall, so none of them showed it. The power-up bench starts both latches set (and, in a second run, both reset) and compares each channel's first code after the first wake with its later codes of the same pn, at a DC input of -0.4171 V. On the old core the first codes read 140 LSB off at typical, 273 at slow and 16 at fast with the latches set, and 0 LSB with them reset. run is now the third input of the NAND that drives q_n, so run low forces the latch reset, and the boosters charge from the moment the supply is up. On the redrawn core every corner reads 0 LSB with either start state (`signoff sim` of the power-up bench). The redrawn core changes the order of the extracted devices and with it every mismatch draw, so the skew samples are new ones. The 20 samples a corner then read 10.06 ps at slow (sample 4, the only one over 10 ps), 5.87 ps at typical and 4.36 ps at fast, against 13.51 ps at slow before (`signoff sim` of the skew bench, 2026-12-21).
+
