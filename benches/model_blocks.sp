@@ -198,14 +198,15 @@ xload_ap load_a dec_a vdda vdda sg13_lv_pmos w=1u l=0.13u
 xload_bn load_b dec_b 0 0 sg13_lv_nmos w=0.5u l=0.13u
 xload_bp load_b dec_b vdda vdda sg13_lv_pmos w=1u l=0.13u
 
-* A step of at most 0.25 ns: with 1 ns the held values moved by up to 1.1 mV
-* and the fit read the error as distortion.
+* A step of at most 0.2 ns: with 1 ns the held values moved by up to 1.1 mV
+* and the fit read the error as distortion, and with 0.25 ns fast mismatch
+* sample 3 stopped with 'timestep too small' at bond_pa.
 * Trap damped a little (xmu 0.45 against 0.5). Undamped, typical mismatch
 * sample 1 stopped with 'timestep too small' 1 ns after B's arm rose in its
 * first pn 1 ramp, and it stopped at the same instant with plain reference
 * sources in place of the search's knobs.
 .option xmu=0.45
-.tran 0.25n 428n uic
+.tran 0.25n 428n 0 0.2n uic
 .control
 save dec_a dec_b xtop.topp_a xtop.topn_a xtop.topp_b xtop.topn_b
 + xtop.refp_a xtop.refn_a xtop.refp_b xtop.refn_b

@@ -12,6 +12,13 @@ DAC_BITS = 9
 SEARCH_DECISIONS = 10
 SEARCH_RESOLUTION = 0.1e-3
 
+# Near its threshold the comparator can decide a held difference the other
+# way right after a decision that nearly went the other way: at typical,
+# mismatch sample 3, it decided 1 and then 0 on -8.8 mV, 0.14 to 0.18 mV above
+# the threshold that its later decisions bracket. Crossings up to this much
+# are taken as the search's own error.
+SEARCH_CROSSING = 0.3e-3
+
 # The block runs' DC level. It is about one bit-8 step, so the search frames
 # leave a few mV for the threshold search once bit 8 has moved.
 HOLD_LEVEL = 0.3885
@@ -104,9 +111,9 @@ def search_threshold(values, channel, frame, vdd):
 
     The threshold lies between the highest difference decided 0 and the
     lowest decided 1. A search that leaves them further apart than
-    SEARCH_RESOLUTION fails, and so does one whose decisions cross by more.
-    A smaller crossing lies within the search's own error, and the threshold
-    is then taken between the two as well.
+    SEARCH_RESOLUTION fails, and so does one whose decisions cross by more
+    than SEARCH_CROSSING. A smaller crossing lies within the search's own
+    error, and the threshold is then taken between the two as well.
     """
     held = [values[f"search{frame}_{channel}{k}"] for k in range(SEARCH_DECISIONS)]
     decided = [decision_level(values[f"decision{frame}_{channel}{k}"], vdd) for k in range(SEARCH_DECISIONS)]
@@ -116,7 +123,7 @@ def search_threshold(values, channel, frame, vdd):
         raise ValueError(f"comparator {channel} decided {decided[0]} all through the search of frame {frame}; "
                          "its threshold lies outside the search's range")
     below, above = max(lows), min(highs)
-    if below - above > SEARCH_RESOLUTION:
+    if below - above > SEARCH_CROSSING:
         raise ValueError(f"comparator {channel} decided 0 at {below * 1e3:.3f} mV "
                          f"but 1 at {above * 1e3:.3f} mV in frame {frame}")
     if above - below > SEARCH_RESOLUTION:

@@ -135,6 +135,19 @@ def test_search_whose_closest_decisions_cross_slightly_takes_their_middle():
     assert blocks.search_threshold(values, "a", 5, 1.2) == pytest.approx(0.915e-3, abs=1e-6)
 
 
+@pytest.mark.parametrize("crossing, passes", [(0.25e-3, True), (0.35e-3, False)])
+def test_search_crossing_is_held_to_its_tolerance(crossing, passes):
+    # an early decision of 0 lies crossing above a late decision of 1
+    values = search_values("a", 3, -8.96e-3, -0.9e-3)
+    values.update({"search3_a1": -8.95e-3 + crossing, "decision3_a1": 0.0,
+                   "search3_a9": -8.95e-3, "decision3_a9": 1.2})
+    if passes:
+        assert blocks.search_threshold(values, "a", 3, 1.2) == pytest.approx(-8.95e-3 + crossing / 2, abs=1e-6)
+    else:
+        with pytest.raises(ValueError, match="decided 0"):
+            blocks.search_threshold(values, "a", 3, 1.2)
+
+
 def test_search_that_does_not_bracket_fails():
     values = search_values("a", 5, 30e-3, 0.0)
     with pytest.raises(ValueError):
