@@ -400,7 +400,7 @@ bench-times: | $(VENV_READY)
 	    echo "plus whatever else the machine was doing. A model run adds up its three ngspice runs and"; \
 	    echo "leaves out its Python part (about 25 s). The logic and flow benches run no ngspice."; \
 	    echo; \
-	    echo "The plan's budgets a run are for a machine where the converter at typical runs alone in"; \
+	    echo "The budgets a run are for a machine where the converter at typical runs alone in"; \
 	    echo "about 430 s, and the converter's own typical run states this machine's speed against it."; \
 	    echo "The whole \`.ci/run\` of this run took $(CI_SECONDS) s of wall time."; \
 	    echo; \

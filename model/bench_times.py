@@ -13,14 +13,17 @@ RUN_LOGS = ("run.log", "command.log")
 # benches that run no ngspice, so they print no rusage line
 NOT_NGSPICE = ("logic", "flow")
 
-# The plan's budget a run in seconds, on the reference machine, where the
-# converter at typical runs alone in about 430 s.
+# The budget a run in seconds, on the reference machine, where the converter
+# at typical runs alone in about 430 s. The power-up bench is not in the plan:
+# its run is half as long as the wake bench's, so it gets half the budget, and
+# its six runs add 6 minutes to the plan's 122.
 REFERENCE_CONVERTER_S = 430.0
-TOTAL_BUDGET_MINUTES = 122
+TOTAL_BUDGET_MINUTES = 128
 BUDGETS = {
     "converter": 600,
     "track_hold": 300,
     "wake": 120,
+    "powerup": 60,
     "model": 150,
     "skew": 45,
     "sleep": 15,
@@ -112,7 +115,7 @@ def table(found):
     budget = TOTAL_BUDGET_MINUTES * speed
     two_cores = total / 2 / 60
     landing = ", beyond the 120 minutes within which a CI run must finish to land" if two_cores > 120 else ""
-    lines += ["", f"All ngspice runs together took {total:.0f} s ({total / 60:.0f} minutes), against the plan's "
+    lines += ["", f"All ngspice runs together took {total:.0f} s ({total / 60:.0f} minutes), against the budgets' "
                   f"{TOTAL_BUDGET_MINUTES} minutes for CI's runs on the reference machine, {budget:.0f} minutes here. "
                   f"On 8 cores they need at least {total / 8 / 60:.0f} minutes of wall time, and on 2 cores of "
                   f"this speed at least {two_cores:.0f}{landing}."]

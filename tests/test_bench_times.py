@@ -46,7 +46,7 @@ def test_table_reads_least_and_most_in_either_order(tmp_path, first, second):
     assert "| skew | 2 | 30 to 90 | 60 | 45 | 120 |" in text
     assert "| converter | 1 | 430 to 430 | 430 | 600 | 430 |" in text
     assert "took 550 s (9 minutes)" in text
-    assert "122 minutes here" in text
+    assert "128 minutes here" in text
 
 
 def test_budget_scales_with_the_machine(tree):
