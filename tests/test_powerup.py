@@ -3,6 +3,7 @@ import pytest
 
 from model import powerup
 from tests.converter_captures import write
+from tests.printed import printed
 
 VDD = 1.2
 STEP = 0.390625e-9
@@ -35,11 +36,7 @@ def synthetic_run(folder, codes, latch_q=1, start=None):
 def figures(folder, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
     powerup.main(str(folder))
-    printed = {}
-    for line in capsys.readouterr().out.splitlines():
-        name, value = line.split(" = ")
-        printed[name] = float(value)
-    return printed
+    return printed(capsys)
 
 
 def test_known_answer(tmp_path, monkeypatch, capsys):

@@ -3,6 +3,7 @@ import pytest
 
 from model import track_hold
 from model.track_hold import check_shape, held_samples
+from tests.printed import printed
 
 FIRST_EDGE = 77e-9
 PERIOD = 100e-9
@@ -58,11 +59,6 @@ def write_run(folder, held, pn, log=LOG):
     np.savetxt(folder / "held.txt", np.column_stack([time, values, levels]),
                header="time held pn_level", comments="")
     (folder / "run.log").write_text(log)
-
-
-def printed(capsys):
-    lines = capsys.readouterr().out.strip().split("\n")
-    return {name: float(value) for name, value in (line.split(" = ") for line in lines)}
 
 
 def test_picks_each_frame_with_its_sign():

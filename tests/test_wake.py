@@ -3,6 +3,7 @@ import pytest
 
 from model import wake
 from model.capture import read_capture
+from tests.printed import printed
 
 VDD = 1.2
 STEP = 0.390625e-9
@@ -58,11 +59,7 @@ def burst(wake_edge, lead, first, follow, pn=(0, 0), lead_delay=512 * STEP):
 def figures(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
     wake.main(str(tmp_path))
-    printed = {}
-    for line in capsys.readouterr().out.splitlines():
-        name, value = line.split(" = ")
-        printed[name] = float(value)
-    return printed
+    return printed(capsys)
 
 
 def before_sleep(a=700, b=705, pn=(0, 1)):
