@@ -24,36 +24,37 @@ Drytwin is a 10-bit, 20 MS/s analog-to-digital converter IP on IHP SG13G2 (sg13_
 
 ## Results
 
-Every figure below is from one CI run (`.ci/run` on a clean clone with an empty HOME, commit 8942a0e, 2026-12-21, on 8 cores), except where the table names another run. The core (both samplers, both comparators and the phase drivers) is drawn, and every bench of the top simulates its extracted netlist, with the DAC still on its schematic and its wire estimates. The comparator benches simulate the drawn comparator. The model bench takes its parameters from its own runs of the extracted top. The benches of the top drive each of the logic's outputs at the late edge of its window. The corners are typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -20 C, worst-case passives) and fast (ff, 1.32 V, 85 C, best-case passives). signoff/pending lists everything that is open. doc/datasheet.md gives the same results for a user of the converter.
+Every figure below is from one CI run (`.ci/run` on a clean clone with an empty HOME, commit d72ff64, 2026-12-21, on 8 cores), except where the table names another run. The core (both samplers, both comparators and the phase drivers) is drawn, and every bench of the top simulates its extracted netlist, with the DAC still on its schematic and its wire estimates. The comparator benches simulate the drawn comparator. The model bench takes its parameters from its own runs of the extracted top. The benches of the top drive each of the logic's outputs at the late edge of its window. The corners are typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -20 C, worst-case passives) and fast (ff, 1.32 V, 85 C, best-case passives). signoff/pending lists everything that is open. doc/datasheet.md gives the same results for a user of the converter.
 
 | Row | Limit | Figure | Source and run | Status |
 |---|---|---|---|---|
 | comparator_decision | at most 2 ns at 1 mV, slow | 1.27 ns | extracted comparator, comparator bench, slow | met |
 | core_comparator_decision | at most 2 ns at 1 mV, slow | 1.63 ns, timed from the core's clk pin | extracted core (Magic's netlist), its top plates loaded by 2.2 pF each, signoff/core.toml | met |
 | comparator_offset_sigma | at most 6 mV | 2.67 mV (30 samples) | extracted comparator, comparator_offset bench, typical, seeds 1 to 30 | met |
-| sampling_skew | at most 10 ps | 13.51 ps (slow, sample 15); 4 of the 20 slow samples over 10 ps; 6.87 ps typical, 5.40 ps fast | extracted core, skew bench, 20 samples at each corner | unmet, pending |
-| track_hold_sfdr | at least 64 dB | 79.8 dB (slow); 90.3 dB typical, 94.1 dB fast | extracted core, track_hold bench, worse of the two pn values | met |
+| sampling_skew | at most 10 ps | 10.06 ps (slow, sample 4); 1 of the 20 slow samples over 10 ps; 5.87 ps typical, 4.36 ps fast | extracted core, skew bench, 20 samples at each corner | unmet, pending |
+| track_hold_sfdr | at least 64 dB | 78.4 dB (slow); 90.9 dB typical, 93.8 dB fast | extracted core, track_hold bench, worse of the two pn values | met |
 | wake_first_code | at most 200 ns | 171.35 ns | extracted core, wake bench, every corner | met |
 | wake_code_error | at most 4 LSB | 0 LSB | extracted core, wake bench, every corner | met |
-| power | at most 400 uW | 214.6 uW (182.2 uW slow, 267.5 uW fast) | extracted core, converter bench, typical | met |
-| function_typical | at least 56 dB SNDR | 60.12 dB (SFDR 69.9 dB) | extracted core, converter bench, typical, 64 codes | met |
-| function_corners | at least 54 dB SNDR | 59.96 dB at slow (60.12 dB typical, 61.36 dB fast) | extracted core, converter bench, every corner, 64 codes | met |
-| sndr_model | at least 54 dB | 58.77 dB (slow, sample 3); 59.04 dB typical, 59.02 dB fast | model with the parameters of its own runs of the extracted top, 3 samples at each corner | met |
+| powerup_code_error (the project's own) | at most 4 LSB | 0 LSB, with both sampling latches set and with both reset at power-up | extracted core, power-up bench, every corner | met |
+| power | at most 400 uW | 215.9 uW (182.2 uW slow, 273.9 uW fast) | extracted core, converter bench, typical | met |
+| function_typical | at least 56 dB SNDR | 60.12 dB (SFDR 67.2 dB) | extracted core, converter bench, typical, 64 codes | met |
+| function_corners | at least 54 dB SNDR | 60.08 dB at slow (60.12 dB typical, 61.78 dB fast) | extracted core, converter bench, every corner, 64 codes | met |
+| sndr_model | at least 54 dB | 58.72 dB (slow, sample 3); 59.69 dB typical, 59.23 dB fast | model with the parameters of its own runs of the extracted top, 3 samples at each corner | met |
 | model_agreement | at most 1.5 LSB | 1 LSB (0 or 1 LSB at every corner and sample, 8 DC codes a run) | model bench, the transistors' DC codes against the model's | met |
-| sfdr_model (stretch) | at least 68 dB | 76.76 dB (fast, sample 3) | model, 3 samples at each corner | met |
+| sfdr_model (stretch) | at least 68 dB | 72.86 dB (slow, sample 3) | model, 3 samples at each corner | met |
 | sndr_model_dac (the project's own) | at least 54 dB | 59.83 dB | model with the netlist's DAC and nominal blocks, typical | met |
 | logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs (81,824 checks) | Icarus testbench | met |
 | flow_routing | 0 | 0 violations | stock OpenROAD flow of the logic | met |
 | flow_setup_slack, flow_hold_slack | at least 0 ns | +0.398 ns setup, +0.111 ns hold (both at fast) | the routed logic at the slow and fast corners with a 5% derate, every window counted from the clk pin | met |
 | sleep_current (stretch) | at most 1 uA at 85 C | 0.91 uA (slow), 3.50 uA (typical), 13.8 uA (fast) | extracted core, sleep bench, each process corner at 85 C | unmet at typical and fast |
 
-Both configurations ran whole: `signoff run signoff/drytwin.toml` ended SIGNOFF OPEN, with its one failing row in signoff/pending, and `signoff run signoff/core.toml` ended SIGNOFF PASS. Each planted fault was caught: short_input_pair (the comparator's input pair narrowed in the schematic and the layout) by comparator_offset_sigma (7.33 mV), dac_half_plates (the vrefp half of DAC bit 7 drawn with the 64 plates of bit 6) by sndr_model_dac (21.4 dB), pn_not_reused (channel A takes a fresh pn after wake) by logic_bench (98 failures), and missing_clock_via (a via left out of channel B's comparator clock route) by LVS. The run took 3464 s (58 minutes), just under CI's limit of 60. doc/bench_times.md books every bench's time from this run's own logs: this machine ran the converter at 0.22 times the reference machine's speed, and all ngspice runs together took 395 minutes against the 560 that the plan's budget comes to at that speed.
+Both configurations ran whole: `signoff run signoff/drytwin.toml` ended SIGNOFF OPEN, with its one failing row in signoff/pending, and `signoff run signoff/core.toml` ended SIGNOFF PASS. Each planted fault was caught: short_input_pair (the comparator's input pair narrowed in the schematic and the layout) by comparator_offset_sigma (7.33 mV), dac_half_plates (the vrefp half of DAC bit 7 drawn with the 64 plates of bit 6) by sndr_model_dac (21.4 dB), pn_not_reused (channel A takes a fresh pn after wake) by logic_bench (98 failures), and missing_clock_via (a via left out of channel B's comparator clock route) by LVS. The run took 3403 s (57 minutes), just under CI's limit of 60. doc/bench_times.md books every bench's time from this run's own logs: this machine ran the converter at 0.23 times the reference machine's speed, and all ngspice runs together took 405 minutes against the 567 that the budget comes to at that speed.
 
 A 64-code record scatters SNDR by about 0.8 dB rms with the tone's phase, so the function rows show that the whole converter works rather than give its exact SNDR. The model gives the SNDR after correction from a record of 4096 codes. The 128-code record of `make converter-long` gave 60.95 dB SNDR and 69.1 dB SFDR at typical on the first schematic core (doc/converter_long.md); it has not been run again on the drawn core. doc/spectrum_typical.png is the spectrum of an earlier CI run's 64-code record at typical, drawn by `python3 -m model.plots spectrum` (the last step of `make sim`).
 
 The codes carry a gain error common to both channels, because the top plate's own parasitic capacitance attenuates every DAC step. In this CI run a +0.3137 V input read 718 at typical against an ideal 712.8 (wake bench), so the DAC steps reach the top plate at 0.975 of their ideal size and the code's full scale is 1.56 Vpp. An AC run of one top plate in hold at typical gives 2.22 pF of DAC capacitance and, with the schematic core, 59 fF of parasitics (2.7%): 20 fF of the DAC's route estimate, about 39 fF of switch junctions and comparator input, to which the drawn core adds about 14 fF of wiring. The aim of under 2% of C_T is therefore missed. The first cut's route estimate was 100 fF; it is now taken from the kit's TopMetal1 capacitance for about 200 um of route. The gain error costs no SNDR at the 1.4 Vpp test level, and the background gain matching equalises the two channels.
 
-Each reference pin has a MOS switch of about 4 ohm held on between the pin and the channel's decoupling. It damps the bond's resonance with the decoupling, and it also cut the CPU time of the benches of the top by a quarter to a third. With the DAC moves at the late edge of their window (1.5 ns after the falling clk edge), the reference error at the decisions reads 0.31 LSB at typical, 0.24 LSB at fast and 0.55 LSB at slow, against 0.25 LSB in the plan's SNDR budget (converter bench, CI run of commit 8942a0e). The converter's SNDR at slow read 59.96 dB, against 59.82 dB with the moves at 0.6 ns in the CI run of commit a0574a6. Every bench of the top runs at reltol 1e-4 with trap integration and chgtol 1e-13, while the comparator benches keep gear. The model's block run damps trap with xmu 0.45, because undamped trap stopped one of its mismatch samples with 'timestep too small' at a reference bond (doc/notes.md); that damping has not been checked against the reference settings. `make settings-check` compares the converter's 64 codes under these settings with a run at reltol 1e-4 and gear on separate DAC plates (doc/settings_check.md, run of 2026-12-20). No code moved by more than 1 LSB, 8 of the 64 moved by 1 LSB, and SNDR read 60.78 dB against 59.93 dB. Power read 176.9 uW against 158.4 uW, so the power figure under trap reads about 12% above the reference, on the safe side of its row.
+Each reference pin has a MOS switch of about 4 ohm held on between the pin and the channel's decoupling. It damps the bond's resonance with the decoupling, and it also cut the CPU time of the benches of the top by a quarter to a third. With the DAC moves at the late edge of their window (1.5 ns after the falling clk edge), the reference error at the decisions reads 0.32 LSB at typical, 0.24 LSB at fast and 0.56 LSB at slow, against 0.25 LSB in the plan's SNDR budget (converter bench, CI run of commit d72ff64). The converter's SNDR at slow read 60.08 dB, against 59.82 dB with the moves at 0.6 ns in the CI run of commit a0574a6. Every bench of the top runs at reltol 1e-4 with trap integration and chgtol 1e-13, while the comparator benches keep gear. The model's block run damps trap with xmu 0.45 and caps its step at 0.2 ns, because undamped trap, and then the damped run with a 0.25 ns step, each stopped one of its mismatch samples with 'timestep too small' at a reference bond (doc/notes.md); these settings have not been checked against the reference settings. `make settings-check` compares the converter's 64 codes under these settings with a run at reltol 1e-4 and gear on separate DAC plates (doc/settings_check.md, run of 2026-12-20). No code moved by more than 1 LSB, 8 of the 64 moved by 1 LSB, and SNDR read 60.78 dB against 59.93 dB. Power read 176.9 uW against 158.4 uW, so the power figure under trap reads about 12% above the reference, on the safe side of its row.
 
 Most of the sleep current is drawn from the references (3.2 of 5.5 uA at typical and 12.7 of 14.2 uA at fast, both at 85 C), where the gate leakage of the decoupling and the leakage of the DAC drivers add up. They have not been measured apart yet. The wake bench sleeps for about 25 ns, long enough for the logic to stop but far too short to show the boost capacitors drooping through leakage over a long sleep.
 
@@ -102,7 +103,7 @@ The tools are those of the machine image: ngspice 45 with the IHP SG13G2 PDK und
 | rtl/ | the control logic in SystemVerilog and its cosimulation wrapper |
 | benches/ | plain ngspice decks, one a row, the shared converter harness, the overstress bench and the crossed-corners configuration |
 | layout/ | the layout script of the core, the finger merge of its extracted netlist, and the picture script |
-| model/ | the behavioural model (adc.py) and its background correction (correction.py), the model bench (bench.py, blocks.py), the measurement code of the other benches (spectrum, captures, converter, track-and-hold, wake, settings check, overstress, crossed corners) and the datasheet's curves |
+| model/ | the behavioural model (adc.py) and its background correction (correction.py), the model bench (bench.py, blocks.py), the measurement code of the other benches (spectrum, captures, converter, track-and-hold, wake, power-up, settings check, overstress, crossed corners) and the datasheet's curves |
 | flow/ | the script, configuration and constraints that take the control logic through the stock OpenROAD flow |
 | tests/ | pytest tests of the measurement code, an AC check of the DAC's merged plates, the logic's self-checking testbench, a small cosimulation deck, the planted faults, and in tests/cases the separate-plate DAC of the settings check |
 | signoff/ | the sign-off configurations of the converter and of the drawn core, their locked limits and the pending list |
