@@ -9,8 +9,8 @@ NOMINAL = {"vrefp": 1.0, "vrefn": 0.2}
 STEP = CLOCK_PERIOD / 8
 
 
-def synthetic_capture(codes, channels, bump=None):
-    """A capture as the converter bench writes it: one code every 50 ns."""
+def synthetic_capture(codes, channels, bump=None, pns=None):
+    """A capture as the converter bench writes it: one code every 50 ns, with pn 0 unless pns gives it."""
     count = len(codes)
     time = np.arange(int((count + 2) * 50e-9 / STEP)) * STEP
     columns = {name: np.zeros_like(time) for name in
@@ -20,6 +20,7 @@ def synthetic_capture(codes, channels, bump=None):
         held = slice(start, start + 8)
         columns["dout_valid"][held] = VDD
         columns["dout_ch"][held] = VDD * channel
+        columns["dout_pn"][held] = VDD * (pns[index] if pns else 0)
         for k in range(10):
             columns[f"dout{k}"][held] = VDD * ((code >> k) & 1)
     cycle = np.floor(time / CLOCK_PERIOD + 1e-9).astype(int) % 16

@@ -1,34 +1,19 @@
-import numpy as np
 import pytest
 
 from model import powerup
-from tests.converter_captures import write
+from tests.converter_captures import VDD, synthetic_capture, write
 from tests.printed import printed
-
-VDD = 1.2
-STEP = 0.390625e-9
-PULSE = 16
 
 
 def synthetic_run(folder, codes, latch_q=1, start=None):
     """A capture and log as the power-up bench writes them.
 
-    codes holds (code, pn) in the order sent, A first, one every 50 ns from
-    130 ns. start gives the latches' printed start voltages (a, b).
+    codes holds (code, pn) in the order sent, A first, one every 50 ns.
+    start gives the latches' printed start voltages (a, b).
     """
-    time = np.arange(int(round((130e-9 + 50e-9 * len(codes) + 20e-9) / STEP))) * STEP
-    columns = {name: np.zeros_like(time) for name in
-               ["dout_valid", "dout_ch", "dout_pn"] + [f"dout{k}" for k in range(10)]}
-    for index, (code, pn) in enumerate(codes):
-        begin = int(round((130e-9 + 50e-9 * index) / STEP))
-        held = slice(begin, begin + PULSE)
-        columns["dout_valid"][held] = VDD
-        columns["dout_ch"][held] = VDD * (index % 2)
-        columns["dout_pn"][held] = VDD * pn
-        for k in range(10):
-            columns[f"dout{k}"][held] = VDD * ((code >> k) & 1)
-    columns["time"] = time
-    write(folder / "powerup_capture.txt", columns)
+    capture = synthetic_capture([code for code, _ in codes], [index % 2 for index in range(len(codes))],
+                                pns=[pn for _, pn in codes])
+    write(folder / "powerup_capture.txt", capture)
     start = (latch_q * VDD, latch_q * VDD) if start is None else start
     (folder / "run.log").write_text(f"latch_q = {latch_q}\nstart_q_a = {start[0]}\nstart_q_b = {start[1]}\n")
 
